@@ -1,0 +1,30 @@
+* coorec: rectifier, bank, samplers, comparator and search logic
+.subckt coorec rfp rfn vout vstore vss clk rst_n code_init0 code_init1 code_init2 code_init3
++ code0 code1 code2 code3 locked
+
+* rf core
+xrect rfp rfn vout vss rectifier
+xbank rfp rfn code0 code1 code2 code3 vstore vss cap_bank
+
+* search
+xhold_best vout sample_best best vstore vss sample_hold
+xhold_now vout sample_now now vstore vss sample_hold
+xcmp now best fire up done ready vstore vss comparator
+xlogic clk rst_n code_init0 code_init1 code_init2 code_init3 up done ready
++ code0 code1 code2 code3 locked sample_best sample_now fire vstore vss search_logic
+
+* wire estimates between blocks
+cwire_vout vout vss 10f
+cwire_best best vss 2f
+cwire_now now vss 2f
+cwire_sample_best sample_best vss 5f
+cwire_sample_now sample_now vss 5f
+cwire_fire fire vss 5f
+cwire_up up vss 5f
+cwire_done done vss 5f
+cwire_ready ready vss 5f
+cwire_code0 code0 vss 10f
+cwire_code1 code1 vss 10f
+cwire_code2 code2 vss 10f
+cwire_code3 code3 vss 10f
+.ends coorec
