@@ -33,8 +33,10 @@ build/netlist/search_logic.spice: build/synth/search_logic.v tools/verilog_to_sp
 sim: netlists
 	signoff sim signoff/coorec.toml search --corner tt
 
-unit:
+unit: build/synth/search_logic.v
 	$(PYTHON) -m pytest -q benches/tests tools/tests
+	tests/rtl/run.sh
+	tests/rtl/run.sh gates
 
 test: netlists unit
 	@status=0; for config in signoff/*.toml; do \

@@ -1,0 +1,147 @@
+Search logic
+============
+
+The search logic is a hill-climb over the 4-bit cap bank code, written in
+SystemVerilog (rtl/search_logic.sv) and synthesised by Yosys to
+sky130_fd_sc_hd cells. Its state is eight flip-flops, all sky130_fd_sc_hd__dfrtn_1
+clocked on the falling edge of clk and cleared asynchronously while rst_n is
+low:
+
+============  =====  ==================================================
+State         Bits   Meaning
+============  =====  ==================================================
+code_q        4      present code once the search has started
+down          1      direction of travel
+started       1      the first falling edge after rst_n rose has passed
+reversed      1      the first fall has been seen and the direction turned
+locked        1      the search holds
+============  =====  ==================================================
+
+While rst_n is low the code output is code_init itself (code equals
+started ? code_q : code_init), so no output depends on the power-up state of
+a flip-flop. The best code so far is always one step behind the present code,
+so the best code needs no register of its own. Every move is one 4-bit adder
+on code_q with an offset of one step on, one step back, two steps back or
+none, signed by the direction.
+
+Sequence
+--------
+
+At the first falling edge after rst_n rises the code steps up by one (down by
+one from code 15) and hold_best holds the start code's output. At every later
+falling edge the logic reads up and done, which the comparator holds from the
+decision until the next rising edge. A rise is up and done together, and
+anything else is a fall.
+
+=====================================  ==========================================
+Case at a falling edge                 Action
+=====================================  ==========================================
+rise, next step in range               step on in the same direction
+first fall                             turn, jump two steps back past the best
+first fall, jump out of range          return to the best code, lock
+rise at a range edge, before the turn  turn, one step back (best + new direction)
+fall after the turn                    return one step to the best code, lock
+rise at a range edge, after the turn   keep the code, lock
+=====================================  ==========================================
+
+Started one code below the best code b, the code after the first four falling
+edges is b, b+1, b-1 and b, with locked high at the fourth. Started one code
+above, it is b+2, b, b-1 and b. A comparator that never sets done locks after
+three edges (b, b-2, b-1 from b-1), so it can only stop the search early.
+Locked holds until rst_n falls.
+
+Ports
+-------
+
+==============  =========  ===========================================================
+Port            Direction  Function
+==============  =========  ===========================================================
+clk             input      1 MHz search clock
+rst_n           input      low holds code at code_init, both samplers track
+code_init[3:0]  input      start code
+up, done        input      comparator decision, held until the next rising edge of clk
+ready           input      clk and the comparator's delayed clock
+code[3:0]       output     present code, the bank bits
+locked          output     the search holds
+sample_best     output     not started, or (searching and up and done and ready)
+sample_now      output     not (clk and started)
+fire            output     clk and started and not locked, the comparator clock
+vstore, vss     supply     logic supply and ground
+==============  =========  ===========================================================
+
+fire and sample_now change only with clk and with flip-flops that change at
+the falling edge, where clk is already low. When rst_n falls during the high
+phase of a locked search, locked clears one gate ahead of started, so fire
+pulses high for about one gate delay. That pulse only clears the comparator
+latch, which the next fire clears anyway.
+
+Synthesis and netlist
+---------------------
+
+rtl/synth.tcl reads the RTL with read_slang, maps the flip-flops with
+dfflibmap and the logic with an area-oriented ABC script against the typical
+Liberty (tt, 25 C, 1.80 V), and writes build/synth/search_logic.v. One
+sky130_fd_sc_hd__clkbuf_1 drives the flip-flop clocks, so the clk port loads
+the clock source with one cell input. Constants stay literals and
+tools/verilog_to_spice.py ties them to the rails.
+
+The transistor netlist build/netlist/search_logic.spice is made by make. The
+generator writes the ports in the fixed order, connects VPWR and VPB to
+vstore and VGND and VNB to vss, adds a wire estimate of 1 fF for every cell
+pin on a net, and copies the kit's subcircuit of every cell used. The kit's
+cell netlists carry no junction areas, so drain junctions are missing from
+every logic simulation.
+
+==========================  =====
+Figure                      Value
+==========================  =====
+flip-flops                  8
+cells                       89
+transistors                 640
+==========================  =====
+
+The first mapping with the default ABC script gave 91 cells and 803
+transistors. Writing every move as one adder and mapping for area brought it
+to 89 cells and 640 transistors, which matters because each transistor of the
+logic is evaluated at every time step of the whole-circuit runs.
+
+Checks
+------
+
+tests/rtl/run.sh runs the Icarus self-check (tests/rtl/search_logic_tb.sv)
+around a synthetic output curve with one peak, with behavioural samplers and
+a behavioural comparator in the testbench. Its 17 cases cover starts at b-1
+and b+1 for b of 0, 1, 8, 14 and 15, starts three codes away, a dead
+comparator, one missing done, locked holding for four more edges with fire
+quiet, a reset in the high phase, and no unknown output from power-up on.
+``tests/rtl/run.sh`` checks the RTL and ``tests/rtl/run.sh gates`` the
+synthesised netlist on the kit's Verilog cell models. Both end in
+"17 passed, 0 failed".
+
+The transistor check at tt is a plain ngspice deck that is not yet a project
+bench. It loads the kit's tt models, runs build/netlist/search_logic.spice at
+27 C with vstore from 1.8 V through 10 ohm, clk at 1 MHz with 5 ns edges
+through 100 ohm, code_init = 7 and rst_n through 1 kohm (rst_n released at
+1.2 us in the high phase), and up, done and ready from PWL sources through
+1 kohm that stand in for the comparator (a rise, then two falls). Each output
+is loaded with 5 fF to 20 fF for the next stage.
+
+================================================  =============================
+Figure (transistor check, tt)                     Value
+================================================  =============================
+code after falling edges 1 to 4                   8, 9, 7, 8
+locked                                            low at edge 3, high at edge 4
+fire once locked                                  below 5 mV
+mean vstore power, 1 us to 5 us (the search)      1.17 uW
+clock input, as CV²f from a vstore driver         0.01 uW
+mean vstore power once locked, clock running      0.28 uW
+ngspice analysis time for 7 us, 14629 iterations  36 s
+ngspice CPU time with model loading               42 s
+================================================  =============================
+
+The logic with its clock input stays within the 1.5 uW that the Coorec
+architecture (Budgets, power during the search) allows it.
+
+The deck needs ``.option trtol=1`` or a time step of at most 0.2 ns. With
+ngspice's default trtol and a 2 ns maximum step the flip-flops took their
+state on the wrong clock edge (see the search logic design notes).
