@@ -1,0 +1,185 @@
+decide: both samplers and the comparator at four vout levels, 9 mV steps
+
+.param l0=0.2 l1=0.5 l2=0.8 l3=1.2
+.param s0=9m s1=9m s2=9m s3=9m
+
+* supply and clocks
+vsup sup 0 {vdd}
+rsup sup vstore 10
+vclk clk_src 0 pulse(0 {vdd} 0 5n 5n 495n 1u)
+rclk clk_src clk 100
+vbest best_src 0 pulse(0 {vdd} 200n 5n 5n 295n 1u)
+rbest best_src trk_best 100
+vnow now_src 0 pulse({vdd} 0 1000n 5n 5n 495n 1u)
+rnow now_src trk_now 100
+
+* vout: 20 kohm onto 2 pF and the 100 kohm load, so vout is 5/6 of the source
+vsrc src 0 pwl(0 {1.2*l0} 600n {1.2*l0} 605n {1.2*(l0+s0)}
++ 1200n {1.2*(l0+s0)} 1205n {1.2*l1} 1600n {1.2*l1} 1605n {1.2*(l1+s1)}
++ 2200n {1.2*(l1+s1)} 2205n {1.2*l2} 2600n {1.2*l2} 2605n {1.2*(l2+s2)}
++ 3200n {1.2*(l2+s2)} 3205n {1.2*l3} 3600n {1.2*l3} 3605n {1.2*(l3+s3)})
+rsrc src vout 20k
+cout vout 0 2p
+rload vout 0 100k
+
+xbest vout trk_best inn vstore 0 sample_hold
+xnow vout trk_now inp vstore 0 sample_hold
+xcmp inp inn clk up done ready vstore 0 comparator
+
+* logic inputs as in the search logic
+xload1 up done 0 0 vstore vstore load1 sky130_fd_sc_hd__nand2_1
+xload2 0 ready 0 0 vstore vstore load2 sky130_fd_sc_hd__nand2b_1
+
+* tick forces steps of tens of ps while clk is high and done low, because the latch
+* regenerates in tens of ps and longer steps leave it ringing at its balance point
+btick 0 tick i = u(v(clk) - 0.9) * u(0.9 - v(done)) * sin(12.566e9*time) * 1m
+ctick tick 0 1p
+rtick tick 0 1k
+
+* sharing errors of a few tenths of a mV matter here
+.option reltol=1e-4
+
+.control
+save v(up) v(done) v(xcmp.fb) v(vstore) v(inp) v(inn)
+* results are kept in variables, because every tran starts a new plot
+set worst = 0
+set wrong = 0
+set levels = ( 0.2 0.5 0.8 1.2 )
+
+* decision time at +9 mV and -9 mV
+foreach sign 1 -1
+  let step = $sign * 9m
+  alterparam s0 = $&step
+  alterparam s1 = $&step
+  alterparam s2 = $&step
+  alterparam s3 = $&step
+  reset
+  tran 0.1n 4.7u 0 1n
+  meas tran rail find v(vstore) at=100n
+  let half = rail / 2
+  set half = $&half
+  let expect = 0
+  if $sign > 0
+    let expect = 1
+  end
+  let worst_ns = $worst
+  let wrong = $wrong
+  let k = 0
+  foreach level $levels
+    let tfrom = k * 1u + 1000n
+    let tread = tfrom + 480n
+    let tlate = tfrom + 600n
+    let tfire = 0
+    let tdone = 0
+    meas tran tfire when v(xcmp.fb)=$&half fall=1 td=$&tfrom
+    meas tran tdone when v(done)=$&half rise=1 td=$&tfire
+    let tbefore = tfire - 0.5n
+    meas tran vneg find v(inn) at=$&tbefore
+    meas tran vpos find v(inp) at=$&tbefore
+    meas tran upread find v(up) at=$&tread
+    meas tran doneread find v(done) at=$&tread
+    meas tran uplate find v(up) at=$&tlate
+    meas tran donelate find v(done) at=$&tlate
+    let ns = (tdone - tfire) * 1e9
+    let diff = (vpos - vneg) * 1e3
+    echo "level $level step $&step: decide $&ns ns, input $&diff mV, up $&upread, done $&doneread"
+    if tfire < tfrom
+      echo "no firing at level $level"
+      let wrong = wrong + 1
+    end
+    if tdone < tfire
+      echo "no done at level $level"
+      let wrong = wrong + 1
+    end
+    if doneread < half
+      echo "done lost before the falling edge at level $level"
+      let wrong = wrong + 1
+    end
+    if donelate < half
+      echo "done lost within 100 ns of the falling edge at level $level"
+      let wrong = wrong + 1
+    end
+    if (upread > half) ne expect
+      echo "wrong decision at level $level step $&step"
+      let wrong = wrong + 1
+    end
+    if (uplate > half) ne expect
+      echo "up lost within 100 ns of the falling edge at level $level"
+      let wrong = wrong + 1
+    end
+    if ns > worst_ns
+      let worst_ns = ns
+    end
+    let k = k + 1
+  end
+  set worst = $&worst_ns
+  set wrong = $&wrong
+end
+let decide_ns = $worst
+if $wrong > 0
+  let decide_ns = 1000
+end
+print decide_ns
+
+* trip step at each level by bisection between -9 mV and +9 mV
+set lo0 = -9m
+set lo1 = -9m
+set lo2 = -9m
+set lo3 = -9m
+set hi0 = 9m
+set hi1 = 9m
+set hi2 = 9m
+set hi3 = 9m
+repeat 4
+  let m0 = ($lo0 + $hi0) / 2
+  let m1 = ($lo1 + $hi1) / 2
+  let m2 = ($lo2 + $hi2) / 2
+  let m3 = ($lo3 + $hi3) / 2
+  set m0 = $&m0
+  set m1 = $&m1
+  set m2 = $&m2
+  set m3 = $&m3
+  alterparam s0 = $m0
+  alterparam s1 = $m1
+  alterparam s2 = $m2
+  alterparam s3 = $m3
+  reset
+  tran 0.1n 4.7u 0 1n
+  meas tran up0 find v(up) at=1480n
+  meas tran up1 find v(up) at=2480n
+  meas tran up2 find v(up) at=3480n
+  meas tran up3 find v(up) at=4480n
+  if up0 > $half
+    set hi0 = $m0
+  else
+    set lo0 = $m0
+  end
+  if up1 > $half
+    set hi1 = $m1
+  else
+    set lo1 = $m1
+  end
+  if up2 > $half
+    set hi2 = $m2
+  else
+    set lo2 = $m2
+  end
+  if up3 > $half
+    set hi3 = $m3
+  else
+    set lo3 = $m3
+  end
+end
+let trip = vector(4)
+let trip[0] = ($lo0 + $hi0) / 2 * 1e3
+let trip[1] = ($lo1 + $hi1) / 2 * 1e3
+let trip[2] = ($lo2 + $hi2) / 2 * 1e3
+let trip[3] = ($lo3 + $hi3) / 2 * 1e3
+echo "trip steps at vout in mV: $&trip"
+let offset_mean_mv = vecmax(abs(trip))
+if $wrong > 0
+  let offset_mean_mv = 1000
+end
+print offset_mean_mv
+.endc
+.end
