@@ -8,7 +8,7 @@ export TMPDIR := /tmp
 LEAVES := rectifier cap_bank sample_hold comparator
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/search_logic.spice
 
-.PHONY: all netlists sim test unit clean
+.PHONY: all netlists sim test unit stress far-start clean
 
 all: netlists
 
@@ -45,6 +45,10 @@ test: netlists unit
 	  signoff run $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# rewrites the device stress section of the harvest deck after a block change
+stress: build/netlist/rectifier.spice build/netlist/cap_bank.spice
+	$(PYTHON) benches/write_stress.py
 
 clean:
 	rm -rf build

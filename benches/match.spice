@@ -1,0 +1,27 @@
+* off-chip source, lattice balun, bond wires and pads of the harvest benches
+.subckt rf_source rfp rfn vss prf_dbm=-15 cpad=1p
+.param fc=800meg q=30 pi=3.141592653589793
+.param lbal=105.9n cbal=0.3736p lshunt=41.6n lbond=2n
+
+* 50 ohm source, open-circuit amplitude for the available power
+vsrc src vss sin(0 {sqrt(8*50*1e-3*pwr(10, prf_dbm/10))} {fc})
+rsrc src in 50
+
+* lattice balun
+l1 in l1r {lbal}
+rl1 l1r p {2*pi*fc*lbal/q}
+c1 in n {cbal}
+c2 vss p {cbal}
+l2 vss l2r {lbal}
+rl2 l2r n {2*pi*fc*lbal/q}
+
+* shunt inductor across the balanced side, resonates pads and chip
+lsh p lshr {lshunt}
+rlsh lshr n {2*pi*fc*lshunt/q}
+
+* bond wires and pads
+lbp p rfp {lbond}
+lbn n rfn {lbond}
+cpadp rfp vss {cpad}
+cpadn rfn vss {cpad}
+.ends rf_source
