@@ -50,5 +50,13 @@ test: netlists unit
 stress: build/netlist/rectifier.spice build/netlist/cap_bank.spice
 	$(PYTHON) benches/write_stress.py
 
+# search runs from three codes below and above the best at every corner, outside CI
+far-start: netlists
+	@for corner in tt ss_cold ff_hot; do for offset in -3 3; do \
+	  echo "== search from best $$offset at $$corner"; \
+	  SEARCH_START_OFFSET=$$offset signoff sim signoff/coorec.toml search --corner $$corner \
+	    --out build/signoff/far$$offset.$$corner || true; \
+	done; done
+
 clean:
 	rm -rf build

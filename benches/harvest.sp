@@ -9,7 +9,7 @@ xsource rfp rfn 0 rf_source prf_dbm={prf_dbm}
 vprobe_p rfp rect_p 0
 vprobe_n rfn rect_n 0
 
-xrect rect_p rect_n vout 0 rectifier
+xrect rect_p rect_n vout vstore 0 rectifier
 xbank rfp rfn b0 b1 b2 b3 vstore 0 cap_bank
 rload vout 0 {rload}
 
@@ -43,10 +43,10 @@ save i(vprobe_p) i(vprobe_n) v(b0) v(b1) v(b2) v(b3) v(rect_n) v(rect_p) v(rfn) 
 save v(vstore) v(xbank.bias0) v(xbank.bias1) v(xbank.bias2) v(xbank.bias3) v(xbank.bitb0)
 save v(xbank.bitb1) v(xbank.bitb2) v(xbank.bitb3) v(xbank.g0) v(xbank.g1) v(xbank.g2) v(xbank.g3)
 save v(xbank.pa0) v(xbank.pa1) v(xbank.pa2) v(xbank.pa3) v(xbank.pb0) v(xbank.pb1) v(xbank.pb2)
-save v(xbank.pb3) v(xrect.s1) v(xrect.s2) v(xrect.x1.a) v(xrect.x1.b) v(xrect.x1.gn1)
-save v(xrect.x1.gn2) v(xrect.x1.gp1) v(xrect.x1.gp2) v(xrect.x2.a) v(xrect.x2.b) v(xrect.x2.gn1)
-save v(xrect.x2.gn2) v(xrect.x2.gp1) v(xrect.x2.gp2) v(xrect.x3.a) v(xrect.x3.b) v(xrect.x3.gn1)
-save v(xrect.x3.gn2) v(xrect.x3.gp1) v(xrect.x3.gp2)
+save v(xbank.pb3) v(xrect.s1) v(xrect.s2) v(xrect.vbias) v(xrect.x1.a) v(xrect.x1.b) v(xrect.x1.gn1)
+save v(xrect.x1.gn2) v(xrect.x1.gp1) v(xrect.x1.gp2) v(xrect.x1.nb) v(xrect.x2.a) v(xrect.x2.b)
+save v(xrect.x2.gn1) v(xrect.x2.gn2) v(xrect.x2.gp1) v(xrect.x2.gp2) v(xrect.x2.nb) v(xrect.x3.a)
+save v(xrect.x3.b) v(xrect.x3.gn1) v(xrect.x3.gn2) v(xrect.x3.gp1) v(xrect.x3.gp2) v(xrect.x3.nb)
 tran 50p 10u 0 50p
 
 * settled output, drive and power into the rectifier for the post script
@@ -115,6 +115,8 @@ let stress = vecmax(abs(v(xrect.s1)))
 echo "pair 0 xrect.s1 $&stress" >> stress.txt
 let stress = vecmax(abs(v(xrect.s2)))
 echo "pair 0 xrect.s2 $&stress" >> stress.txt
+let stress = vecmax(abs(v(xrect.vbias)))
+echo "pair 0 xrect.vbias $&stress" >> stress.txt
 let stress = vecmax(abs(v(xrect.x1.a)))
 echo "pair 0 xrect.x1.a $&stress" >> stress.txt
 let stress = vecmax(abs(v(xrect.x1.b)))
@@ -127,10 +129,24 @@ let stress = vecmax(abs(v(xrect.x1.gp1)))
 echo "pair 0 xrect.x1.gp1 $&stress" >> stress.txt
 let stress = vecmax(abs(v(xrect.x1.gp2)))
 echo "pair 0 xrect.x1.gp2 $&stress" >> stress.txt
+let stress = vecmax(abs(v(xrect.x1.nb)))
+echo "pair 0 xrect.x1.nb $&stress" >> stress.txt
+let stress = vecmax(abs(v(xrect.x2.gn1)))
+echo "pair 0 xrect.x2.gn1 $&stress" >> stress.txt
+let stress = vecmax(abs(v(xrect.x2.gn2)))
+echo "pair 0 xrect.x2.gn2 $&stress" >> stress.txt
 let stress = vecmax(abs(v(xrect.x2.gp1)))
 echo "pair 0 xrect.x2.gp1 $&stress" >> stress.txt
 let stress = vecmax(abs(v(xrect.x2.gp2)))
 echo "pair 0 xrect.x2.gp2 $&stress" >> stress.txt
+let stress = vecmax(abs(v(xrect.x2.nb)))
+echo "pair 0 xrect.x2.nb $&stress" >> stress.txt
+let stress = vecmax(abs(v(xrect.x3.gn1)))
+echo "pair 0 xrect.x3.gn1 $&stress" >> stress.txt
+let stress = vecmax(abs(v(xrect.x3.gn2)))
+echo "pair 0 xrect.x3.gn2 $&stress" >> stress.txt
+let stress = vecmax(abs(v(xrect.x3.nb)))
+echo "pair 0 xrect.x3.nb $&stress" >> stress.txt
 let stress = vecmax(abs(v(b0)-v(vstore)))
 echo "pair b0 vstore $&stress" >> stress.txt
 let stress = vecmax(abs(v(b0)-v(xbank.bitb0)))
@@ -203,18 +219,10 @@ let stress = vecmax(abs(v(vout)-v(xrect.s1)))
 echo "pair vout xrect.s1 $&stress" >> stress.txt
 let stress = vecmax(abs(v(vout)-v(xrect.s2)))
 echo "pair vout xrect.s2 $&stress" >> stress.txt
-let stress = vecmax(abs(v(vout)-v(xrect.x2.gn1)))
-echo "pair vout xrect.x2.gn1 $&stress" >> stress.txt
-let stress = vecmax(abs(v(vout)-v(xrect.x2.gn2)))
-echo "pair vout xrect.x2.gn2 $&stress" >> stress.txt
 let stress = vecmax(abs(v(vout)-v(xrect.x3.a)))
 echo "pair vout xrect.x3.a $&stress" >> stress.txt
 let stress = vecmax(abs(v(vout)-v(xrect.x3.b)))
 echo "pair vout xrect.x3.b $&stress" >> stress.txt
-let stress = vecmax(abs(v(vout)-v(xrect.x3.gn1)))
-echo "pair vout xrect.x3.gn1 $&stress" >> stress.txt
-let stress = vecmax(abs(v(vout)-v(xrect.x3.gn2)))
-echo "pair vout xrect.x3.gn2 $&stress" >> stress.txt
 let stress = vecmax(abs(v(vout)-v(xrect.x3.gp1)))
 echo "pair vout xrect.x3.gp1 $&stress" >> stress.txt
 let stress = vecmax(abs(v(vout)-v(xrect.x3.gp2)))
@@ -243,6 +251,14 @@ let stress = vecmax(abs(v(vstore)-v(xbank.g2)))
 echo "pair vstore xbank.g2 $&stress" >> stress.txt
 let stress = vecmax(abs(v(vstore)-v(xbank.g3)))
 echo "pair vstore xbank.g3 $&stress" >> stress.txt
+let stress = vecmax(abs(v(vstore)-v(xrect.vbias)))
+echo "pair vstore xrect.vbias $&stress" >> stress.txt
+let stress = vecmax(abs(v(vstore)-v(xrect.x1.nb)))
+echo "pair vstore xrect.x1.nb $&stress" >> stress.txt
+let stress = vecmax(abs(v(vstore)-v(xrect.x2.nb)))
+echo "pair vstore xrect.x2.nb $&stress" >> stress.txt
+let stress = vecmax(abs(v(vstore)-v(xrect.x3.nb)))
+echo "pair vstore xrect.x3.nb $&stress" >> stress.txt
 let stress = vecmax(abs(v(xbank.bias0)-v(xbank.bitb0)))
 echo "pair xbank.bias0 xbank.bitb0 $&stress" >> stress.txt
 let stress = vecmax(abs(v(xbank.bias0)-v(xbank.g0)))
@@ -323,14 +339,12 @@ let stress = vecmax(abs(v(xrect.s1)-v(xrect.x2.gn1)))
 echo "pair xrect.s1 xrect.x2.gn1 $&stress" >> stress.txt
 let stress = vecmax(abs(v(xrect.s1)-v(xrect.x2.gn2)))
 echo "pair xrect.s1 xrect.x2.gn2 $&stress" >> stress.txt
+let stress = vecmax(abs(v(xrect.s1)-v(xrect.x2.nb)))
+echo "pair xrect.s1 xrect.x2.nb $&stress" >> stress.txt
 let stress = vecmax(abs(v(xrect.s1)-v(xrect.x3.gp1)))
 echo "pair xrect.s1 xrect.x3.gp1 $&stress" >> stress.txt
 let stress = vecmax(abs(v(xrect.s1)-v(xrect.x3.gp2)))
 echo "pair xrect.s1 xrect.x3.gp2 $&stress" >> stress.txt
-let stress = vecmax(abs(v(xrect.s2)-v(xrect.x1.gn1)))
-echo "pair xrect.s2 xrect.x1.gn1 $&stress" >> stress.txt
-let stress = vecmax(abs(v(xrect.s2)-v(xrect.x1.gn2)))
-echo "pair xrect.s2 xrect.x1.gn2 $&stress" >> stress.txt
 let stress = vecmax(abs(v(xrect.s2)-v(xrect.x2.a)))
 echo "pair xrect.s2 xrect.x2.a $&stress" >> stress.txt
 let stress = vecmax(abs(v(xrect.s2)-v(xrect.x2.b)))
@@ -347,6 +361,14 @@ let stress = vecmax(abs(v(xrect.s2)-v(xrect.x3.gn1)))
 echo "pair xrect.s2 xrect.x3.gn1 $&stress" >> stress.txt
 let stress = vecmax(abs(v(xrect.s2)-v(xrect.x3.gn2)))
 echo "pair xrect.s2 xrect.x3.gn2 $&stress" >> stress.txt
+let stress = vecmax(abs(v(xrect.s2)-v(xrect.x3.nb)))
+echo "pair xrect.s2 xrect.x3.nb $&stress" >> stress.txt
+let stress = vecmax(abs(v(xrect.vbias)-v(xrect.x1.nb)))
+echo "pair xrect.vbias xrect.x1.nb $&stress" >> stress.txt
+let stress = vecmax(abs(v(xrect.vbias)-v(xrect.x2.nb)))
+echo "pair xrect.vbias xrect.x2.nb $&stress" >> stress.txt
+let stress = vecmax(abs(v(xrect.vbias)-v(xrect.x3.nb)))
+echo "pair xrect.vbias xrect.x3.nb $&stress" >> stress.txt
 let stress = vecmax(abs(v(xrect.x1.a)-v(xrect.x1.gn1)))
 echo "pair xrect.x1.a xrect.x1.gn1 $&stress" >> stress.txt
 let stress = vecmax(abs(v(xrect.x1.a)-v(xrect.x1.gp1)))
@@ -355,8 +377,10 @@ let stress = vecmax(abs(v(xrect.x1.b)-v(xrect.x1.gn2)))
 echo "pair xrect.x1.b xrect.x1.gn2 $&stress" >> stress.txt
 let stress = vecmax(abs(v(xrect.x1.b)-v(xrect.x1.gp2)))
 echo "pair xrect.x1.b xrect.x1.gp2 $&stress" >> stress.txt
-let stress = vecmax(abs(v(xrect.x1.gn1)-v(xrect.x1.gn2)))
-echo "pair xrect.x1.gn1 xrect.x1.gn2 $&stress" >> stress.txt
+let stress = vecmax(abs(v(xrect.x1.gn1)-v(xrect.x1.nb)))
+echo "pair xrect.x1.gn1 xrect.x1.nb $&stress" >> stress.txt
+let stress = vecmax(abs(v(xrect.x1.gn2)-v(xrect.x1.nb)))
+echo "pair xrect.x1.gn2 xrect.x1.nb $&stress" >> stress.txt
 let stress = vecmax(abs(v(xrect.x1.gp1)-v(xrect.x1.gp2)))
 echo "pair xrect.x1.gp1 xrect.x1.gp2 $&stress" >> stress.txt
 let stress = vecmax(abs(v(xrect.x2.a)-v(xrect.x2.gn1)))
@@ -367,8 +391,10 @@ let stress = vecmax(abs(v(xrect.x2.b)-v(xrect.x2.gn2)))
 echo "pair xrect.x2.b xrect.x2.gn2 $&stress" >> stress.txt
 let stress = vecmax(abs(v(xrect.x2.b)-v(xrect.x2.gp2)))
 echo "pair xrect.x2.b xrect.x2.gp2 $&stress" >> stress.txt
-let stress = vecmax(abs(v(xrect.x2.gn1)-v(xrect.x2.gn2)))
-echo "pair xrect.x2.gn1 xrect.x2.gn2 $&stress" >> stress.txt
+let stress = vecmax(abs(v(xrect.x2.gn1)-v(xrect.x2.nb)))
+echo "pair xrect.x2.gn1 xrect.x2.nb $&stress" >> stress.txt
+let stress = vecmax(abs(v(xrect.x2.gn2)-v(xrect.x2.nb)))
+echo "pair xrect.x2.gn2 xrect.x2.nb $&stress" >> stress.txt
 let stress = vecmax(abs(v(xrect.x2.gp1)-v(xrect.x2.gp2)))
 echo "pair xrect.x2.gp1 xrect.x2.gp2 $&stress" >> stress.txt
 let stress = vecmax(abs(v(xrect.x3.a)-v(xrect.x3.gn1)))
@@ -379,8 +405,10 @@ let stress = vecmax(abs(v(xrect.x3.b)-v(xrect.x3.gn2)))
 echo "pair xrect.x3.b xrect.x3.gn2 $&stress" >> stress.txt
 let stress = vecmax(abs(v(xrect.x3.b)-v(xrect.x3.gp2)))
 echo "pair xrect.x3.b xrect.x3.gp2 $&stress" >> stress.txt
-let stress = vecmax(abs(v(xrect.x3.gn1)-v(xrect.x3.gn2)))
-echo "pair xrect.x3.gn1 xrect.x3.gn2 $&stress" >> stress.txt
+let stress = vecmax(abs(v(xrect.x3.gn1)-v(xrect.x3.nb)))
+echo "pair xrect.x3.gn1 xrect.x3.nb $&stress" >> stress.txt
+let stress = vecmax(abs(v(xrect.x3.gn2)-v(xrect.x3.nb)))
+echo "pair xrect.x3.gn2 xrect.x3.nb $&stress" >> stress.txt
 let stress = vecmax(abs(v(xrect.x3.gp1)-v(xrect.x3.gp2)))
 echo "pair xrect.x3.gp1 xrect.x3.gp2 $&stress" >> stress.txt
 linearize vout vdiff prect

@@ -14,7 +14,8 @@ from staircase import subcircuits  # noqa: E402
 
 # top-level nets of each block's ports in benches/harvest.sp
 PORT_NETS = {
-    "rectifier": ("xrect", {"rfp": "rect_p", "rfn": "rect_n", "vout": "vout", "vss": "0"}),
+    "rectifier": ("xrect", {"rfp": "rect_p", "rfn": "rect_n", "vout": "vout", "vstore": "vstore",
+                            "vss": "0"}),
     "cap_bank": ("xbank", {"rfp": "rfp", "rfn": "rfn", "b0": "b0", "b1": "b1", "b2": "b2",
                            "b3": "b3", "vstore": "vstore", "vss": "0"}),
 }

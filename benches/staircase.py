@@ -2,6 +2,7 @@
 
 import re
 from dataclasses import dataclass
+from pathlib import Path
 
 from measure import MeasureError
 
@@ -21,14 +22,40 @@ class Staircase:
         return self.ends()[-1]
 
 
-STAIRCASE = Staircase(start=3e-6, hold=1e-6, window=0.2e-6)
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
-def bit_waveform(bit, staircase=STAIRCASE):
-    """PWL points of one bank bit over the staircase, code 0 during start-up."""
-    points = [(0.0, 0)]
-    level = 0
-    for code in range(1, 16):
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)", text.strip().lower())
+    if not match:
+        raise MeasureError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def from_deck(text):
+    """The staircase of the harvest deck, from its .param line of start, hold and window."""
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".param" and any(f.startswith("hold=") for f in fields):
+            values = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
+            try:
+                return Staircase(start=spice_number(values["start"]), hold=spice_number(values["hold"]),
+                                 window=spice_number(values["window"]),
+                                 edge=spice_number(values.get("edge", "5n")))
+            except KeyError as missing:
+                raise MeasureError(f"staircase parameter {missing} missing") from None
+    raise MeasureError("no staircase parameters in the harvest deck")
+
+
+HARVEST_DECK = Path(__file__).resolve().parent / "harvest.sp"
+STAIRCASE = from_deck(HARVEST_DECK.read_text())
+
+
+def bit_waveform(bit, staircase=STAIRCASE, startup_code=8):
+    """PWL points of one bank bit: the start-up code, then codes 0 to 15."""
+    level = startup_code >> bit & 1
+    points = [(0.0, level)]
+    for code in range(16):
         new = code >> bit & 1
         if new != level:
             when = staircase.start + code * staircase.hold

@@ -3,7 +3,7 @@
 + code0 code1 code2 code3 locked
 
 * rf core
-xrect rfp rfn vout vss rectifier
+xrect rfp rfn vout vstore vss rectifier
 xbank rfp rfn code0 code1 code2 code3 vstore vss cap_bank
 
 * search

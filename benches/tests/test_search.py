@@ -42,8 +42,9 @@ def synthetic(codes, done, lock_edge, power_search=8e-6, power_locked=2e-6):
 def test_search_from_below():
     codes = [8, 9, 7, 8, 8, 8, 8, 8]
     table = synthetic(codes, [1] * EDGES, lock_edge=4)
-    figures, read = measure_search(table, 8, VDD)
+    figures, errors, read = measure_search(table, 8, VDD)
     assert read == codes
+    assert errors == {}
     assert figures["code_error"] == 0
     assert figures["undecided_clocks"] == 0
     assert figures["lock_clock"] == 4
@@ -54,17 +55,27 @@ def test_search_from_below():
 def test_search_wrong_code_and_missing_done():
     codes = [8, 6, 7, 7, 7, 7, 7, 7]
     done = [1, 0, 0, 1, 1, 1, 1, 1]
-    figures, _ = measure_search(synthetic(codes, done, lock_edge=3), 8, VDD)
+    figures, _, _ = measure_search(synthetic(codes, done, lock_edge=3), 8, VDD)
     assert figures["code_error"] == 1
     assert figures["undecided_clocks"] == 2
-    figures, _ = measure_search(synthetic(codes, done, lock_edge=3), 6, VDD)
+    figures, _, _ = measure_search(synthetic(codes, done, lock_edge=3), 6, VDD)
     assert figures["code_error"] == 1
 
 
 def test_search_never_locks():
     codes = [8, 9, 10, 11, 12, 13, 14, 15]
-    with pytest.raises(MeasureError):
-        measure_search(synthetic(codes, [1] * EDGES, lock_edge=None), 8, VDD)
+    figures, errors, _ = measure_search(synthetic(codes, [1] * EDGES, lock_edge=None), 8, VDD)
+    assert "p_store_uw" not in figures and "locked never rose" in errors["p_store_uw"]
+    assert figures["code_error"] == 7
+    assert figures["lock_clock"] == 0
+
+
+def test_search_undecided_code():
+    table = synthetic([8] * EDGES, [1] * EDGES, lock_edge=4)
+    table["v(code2)"] = table["v(code2)"] * 0 + VDD / 2
+    figures, errors, _ = measure_search(table, 8, VDD)
+    assert "code_error" not in figures and "undecided" in errors["code_error"]
+    assert figures["undecided_clocks"] == 0
 
 
 def test_search_too_short():
@@ -76,10 +87,12 @@ def test_search_too_short():
 
 
 def test_bit_waveform():
-    assert [level for _, level in bit_waveform(3)] == [0, 0, 1]
+    assert [level for _, level in bit_waveform(3)] == [1, 1, 0, 0, 1]
     when = [when for when, _ in bit_waveform(3)]
-    assert when[1] == pytest.approx(STAIRCASE.start + 8 * STAIRCASE.hold)
+    assert when[1] == pytest.approx(STAIRCASE.start)
+    assert when[3] == pytest.approx(STAIRCASE.start + 8 * STAIRCASE.hold)
     assert len(bit_waveform(0)) == 1 + 2 * 15
+    assert [level for _, level in bit_waveform(0, startup_code=1)][:3] == [1, 1, 0]
 
 
 NETLIST = """* test
@@ -103,3 +116,29 @@ def test_stage_nodes():
 def test_stage_nodes_missing():
     with pytest.raises(MeasureError):
         stage_nodes(NETLIST, "cap_bank", "xbank")
+
+
+def test_staircase_from_deck():
+    from staircase import from_deck
+    deck = "* t\n.param start=2u hold=1u window=0.2u edge=5n\n"
+    staircase = from_deck(deck)
+    assert staircase.start == pytest.approx(2e-6)
+    assert staircase.ends()[0] == pytest.approx(3e-6)
+    assert staircase.stop == pytest.approx(18e-6)
+    with pytest.raises(MeasureError):
+        from_deck("* t\n.param start=2u hold=1u\n")
+    with pytest.raises(MeasureError):
+        from_deck("* t\n.param start=2x hold=1u window=1u\n")
+    with pytest.raises(MeasureError):
+        from_deck("* nothing\n")
+
+
+def test_instance_by_port_name():
+    from search import instance
+    assert instance("xrect", "rectifier", NETLIST) == "xrect rfp rfn vout 0 rectifier\n"
+    extended = NETLIST.replace(".subckt rectifier rfp rfn vout vss", ".subckt rectifier rfp rfn vout vstore vss")
+    assert instance("xrect", "rectifier", extended) == "xrect rfp rfn vout vstore 0 rectifier\n"
+    with pytest.raises(MeasureError):
+        instance("xrect", "rectifier", NETLIST.replace("rfn vout vss", "rfn vout bias vss"))
+    with pytest.raises(MeasureError):
+        instance("xbank", "cap_bank", NETLIST)

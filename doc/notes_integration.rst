@@ -1,0 +1,31 @@
+Whole-circuit design notes
+==========================
+
+These notes cover the level that joins the blocks (spice/coorec.spice) and the benches that run
+it: search and leakage. Each names the run that showed it.
+
+Search run beyond its time-out
+------------------------------
+
+The first search run at tt (``signoff sim signoff/coorec.toml search --corner tt``, attempt 2
+rectifier) was stopped by the bench's 30-minute time-out. Run 1, the staircase on rectifier and
+bank, took 5 minutes. Run 2, the whole circuit over 9.15 us, had not finished after 25 minutes.
+Cut to 500 ns, the same run-2 deck took 226 CPU seconds with a 50 ps maximum step and 198 s with
+100 ps, so the step is set by the truncation error and not by the maximum. The logic is 640 of the
+netlist's transistors and most of the cost. The KLU solver took 110 s for the same 500 ns at
+100 ps, but its output at 500 ns differed from the sparse solver's by 15% (0.206 V against
+0.241 V) while the attempt 2 rectifier was still starting up, so it was not taken. The run now
+stops 150 ns after the eighth falling edge (8.65 us) and has a 60-minute time-out. The search
+bench stays over its 20-minute budget, see the CPU page.
+
+Leakage current does not settle
+-------------------------------
+
+The first leakage runs at ff_hot (``signoff sim signoff/coorec.toml leakage --corner ff_hot``,
+attempt 2 rectifier) timed out at 5 minutes. Without ``.option gmin=1e-15`` the kit's poly
+resistors made every step slow, as they do in the harvest deck, so the deck now sets it. With it,
+a scratch copy of the deck cut to 8 us took 92 CPU seconds, 37 of them in the idle comparator, and
+the current into vout still swung between -1.3 uA and 5.1 uA from 5 us to 8 us, so no figure could
+be read there. The deck loosens the truncation error (``trtol=30``), which cut the same 8 us to
+20 s, and reads the current only where it changes by under 1% over the last 10 us of a 62 us run.
+A reading that has not settled is printed as 1e9 nA with a message, so it fails the row.
