@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import MeasureError, best_code, read_table, settled_levels, window_mean  # noqa: E402
-from staircase import subcircuits  # noqa: E402
+from staircase import instance_pins, subcircuits  # noqa: E402
 
 # top-level nets of each block's ports in benches/harvest.sp
 PORT_NETS = {
@@ -33,14 +33,9 @@ def device_pairs(netlist, cell, prefix, port_nets):
         for fields in body:
             if not fields[0].lower().startswith("x"):
                 continue
-            pins = []
-            for field in fields[1:]:
-                if "=" in field:
-                    break
-                pins.append(field)
-            model = pins[-1]
+            pins, model = instance_pins(fields)
             mapped = []
-            for net in pins[:-1]:
+            for net in pins:
                 if net in nets:
                     mapped.append(nets[net])
                 else:

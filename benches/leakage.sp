@@ -33,22 +33,27 @@ vhold vout 0 1.0
 .control
 save i(vhold)
 
+* each tran makes a new plot, so the readings are kept in variables
 * rf stopped at 2 us, then half a period later
 alterparam tstop = 2u
 reset
 tran 0.1n 62u 0 10n
 meas tran late find i(vhold) at=62u
 meas tran early find i(vhold) at=52u
-let stop_na = -late * 1e9
-let stop_change = abs(late - early) / abs(late)
+let reading = -late * 1e9
+let change = abs(late - early) / abs(late)
+set stop_na = "$&reading"
+set stop_change = "$&change"
 
 alterparam tstop = 2.000625u
 reset
 tran 0.1n 62u 0 10n
 meas tran late find i(vhold) at=62u
 meas tran early find i(vhold) at=52u
-let half_na = -late * 1e9
-let half_change = abs(late - early) / abs(late)
+let reading = -late * 1e9
+let change = abs(late - early) / abs(late)
+set half_na = "$&reading"
+set half_change = "$&change"
 
 * every node from 0 V and no rf: the symmetric point, for information
 alterparam prf = -300
@@ -60,6 +65,12 @@ let sym_na = -late * 1e9
 let sym_change = abs(late - early) / abs(late)
 
 * a reading that still moves by 1% in the last 10 us is not a leakage figure
+let stop_na = $stop_na
+let half_na = $half_na
+let stop_change = $stop_change
+let half_change = $half_change
+echo "leakage after the rf stopped: $&stop_na nA and, half a period later, $&half_na nA"
+echo "relative change over the last 10 us: $&stop_change and $&half_change, symmetric start $&sym_change"
 let worst = stop_na
 if half_na > worst
   let worst = half_na
@@ -69,16 +80,14 @@ if half_change > change
   let change = half_change
 end
 if change >= 0.01
-  echo "leakage still changing after the rf stopped: $&stop_change and $&half_change in 10 us"
+  echo "leakage still changing after the rf stopped, so no figure is read"
   let worst = 1e9
 end
 if sym_change >= 0.01
-  echo "symmetric start still changing: $&sym_change in 10 us"
+  echo "symmetric start still changing, so no figure is read"
   let sym_na = 1e9
 end
 echo "ileak_na = $&worst"
 echo "ileak_sym_na = $&sym_na"
-echo "ileak_stop_na = $&stop_na"
-echo "ileak_half_na = $&half_na"
 .endc
 .end

@@ -98,6 +98,18 @@ def subcircuits(netlist):
     return circuits
 
 
+def instance_pins(fields):
+    """Nets and subcircuit of an X line, which end where its parameters begin."""
+    pins = []
+    for field in fields[1:]:
+        if "=" in field:
+            break
+        pins.append(field)
+    if len(pins) < 2:
+        raise MeasureError(f"instance {fields[0]} has no nets")
+    return pins[:-1], pins[-1]
+
+
 def stage_nodes(netlist, cell, prefix):
     """Hierarchical names of every net inside cell, except its RF and ground ports."""
     circuits = subcircuits(netlist)
@@ -110,13 +122,8 @@ def stage_nodes(netlist, cell, prefix):
         for fields in body:
             if not fields[0].lower().startswith("x"):
                 continue
-            pins = []
-            for field in fields[1:]:
-                if "=" in field:
-                    break
-                pins.append(field)
-            model = pins[-1]
-            for net in pins[:-1]:
+            pins, model = instance_pins(fields)
+            for net in pins:
                 if net not in ports and re.fullmatch(r"[A-Za-z0-9_]+", net):
                     node = f"{path}.{net}".lower()
                     if node not in found:

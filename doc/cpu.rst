@@ -36,6 +36,12 @@ Cost per RF cycle
    * - whole circuit (attempt 2 rectifier), KLU solver, 100 ps maximum step
      - the same deck
      - 280 ms
+   * - whole circuit (attempt 3 rectifier), sparse solver, 50 ps maximum step
+     - scratch copy of search run 2 from 0 V, 1 us at tt
+     - 410 ms
+   * - whole circuit (attempt 3 rectifier), KLU solver, 50 ps maximum step
+     - the same deck
+     - 270 ms
 
 The logic is most of the whole-circuit cost. It holds 640 of the netlist's transistors (89 cells,
 8 flip-flops), against about 150 devices in the analog blocks, and its cost per Newton iteration
@@ -46,32 +52,68 @@ leakage deck it took 37 of 92 CPU seconds for 8 us with no RF.
 Benches
 -------
 
+The times are wall-clock seconds of each run in the clean-clone run of ``.ci/run`` on
+2026-12-24 (commit 454f70c), read from the run folders. signoff ran up to eight simulations at
+once on the eight cores, so each run shared the machine with seven others for most of it.
+
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Budget a run
-     - Measured, one run at one corner
-     - Run that made it
-   * - harvest
+     - tt
+     - ss_cold
+     - ff_hot
+   * - harvest, -15 dBm
      - 4 min
-     - 4.3 to 6.9 min (attempt 2)
-     - ``signoff sim signoff/coorec.toml harvest --corner tt`` and the ss_cold and ff_hot runs in the RF core design notes
-   * - search
-     - 20 min
-     - over 30 min (attempt 2): run 1 took 5 min, run 2 was stopped by the bench's time-out after 25 min
-     - ``signoff sim signoff/coorec.toml search --corner tt``
-   * - offset
-     - 20 s a sample
-     - 23 s a sample
-     - ``signoff sim signoff/coorec.toml offset --corner tt --samples 30``
+     - 425 s
+     - 598 s
+     - 1115 s
+   * - harvest, -5 dBm
+     - 4 min
+     - 350 s
+     - 322 s
+     - 425 s
+   * - harvest, -20 dBm
+     - 4 min
+     - 312 s
+     - 354 s
+     - 283 s
+   * - search, run 1 (staircase)
+     - 20 min for both runs
+     - 427 s
+     - 570 s
+     - 1099 s
+   * - search, run 2 (whole circuit)
+     -
+     - not finished after 52 min (stopped by the 60-minute time-out)
+     - 1744 s
+     - not finished after 42 min (stopped by the time-out)
+   * - offset, a sample
+     - 20 s
+     - 21.3 s (mean of 30)
+     -
+     -
    * - decide
      - 1 min
-     - 70 to 110 s
-     - ``signoff sim signoff/coorec.toml decide --corner C`` at each corner
+     - 97 s
+     - 121 s
+     - 75 s
    * - leakage
      - 1 min
-     - over 5 min (attempt 2): the current does not settle after the RF stops, see the integration notes
-     - ``signoff sim signoff/coorec.toml leakage --corner ff_hot``
+     - 72 s
+     - 4 s (operating point failed)
+     - 63 s
+   * - bank
+     - none set
+     - 2 s
+     - 1 s
+     - 1 s
 
-RUN_TIMES
+The whole CI run took 61 minutes, against the aim of 30, and the search bench is the long pole.
+Every harvest run and the search bench are over budget. The search bench's time-out is now 100
+minutes and the harvest bench's 30, so that they finish within CI's 120 minutes. Ways to shorten
+the search bench that have not been tried yet: fewer logic cells than the 89 of the area mapping,
+and a second look at the comparator's idle cost.
+
+SEARCH_TIMES

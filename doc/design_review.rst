@@ -3,9 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the
 plan, and it was fixed where they showed a failing case. A second review of the plan added four
-cases. The table keeps each case, the fix and the run that covers it. Results name the
-sign-off run that made them and are those of the CI run recorded in the README unless a row says
-otherwise.
+cases. The table keeps each case, the fix and the run that covers it. Results are those of the clean-clone CI run recorded in the README unless a row says otherwise.
 
 First review
 ------------
@@ -25,19 +23,19 @@ First review
      - serious
      - Two identical samplers on the two comparator inputs, so the kick is common mode.
      - decide bench, row kickback_offset (offset_mean_mv at most 3 mV) at every corner; search_clocks
-     - see README table
+     - 0.56 mV at every corner, met
    * - R2
      - ``done`` is sampled by the edge that clears it, so every step can read as a fall.
      - serious
      - The comparator latch holds ``up`` and ``done`` until the next rising edge of its clock.
      - search bench, row undecided (undecided_clocks at most 0) at every corner
-     - see README table
+     - 0 at ss_cold; tt and ff_hot below the README table
    * - R3
      - PMOS comparator pair and transmission gate out of range at ss_cold for vout near 1 V.
      - serious
      - Each sampler halves its level by charge sharing; search range 0.2 V to 1.2 V.
      - decide bench at 0.2, 0.5, 0.8 and 1.2 V, row decide_time (decide_ns at most 50) at every corner
-     - see README table
+     - 31.9 ns worst (ss_cold), met at every corner
    * - R4
      - A dead comparator still passes search_clocks from one code below the best.
      - serious
@@ -51,20 +49,20 @@ First review
      - vout held at 1.0 V, RF at -15 dBm for 2 us then removed with a 5 ns ramp, repeated half a
        period later, larger kept; the symmetric start printed beside it.
      - leakage bench at every corner, 85 C
-     - see README table
+     - unmet: about 2.3 uA at tt and 2.6 uA at ff_hot, still changing after 60 us; listed
    * - R6
      - Off bank switch nodes reach 2.4 V to 2.55 V at -5 dBm.
      - serious
      - Off switch nodes biased by a follower one threshold below vstore.
      - harvest bench, row device_stress (vmax_device at most 1.98 V at -5 dBm) at every corner
-     - see README table
+     - unmet at ff_hot (2.009 V); 1.85 V at tt; listed
    * - R7
      - The -15 dBm chain did not close.
      - serious
      - Chain restated with the balun at most 1 dB and the bank at least 50 kohm.
      - harvest prints vdiff_peak and prect_uw; bank bench prints capacitance and parallel resistance
        at every code (rows bank_range, bank_lsb, bank_steps, bank_loss)
-     - see README table
+     - 0.494 V peak and 8.0 uW into the rectifier at tt; bank loss 39.6 kohm at ss_cold, listed
    * - R8
      - The model had no transistor data at the pad extremes.
      - serious
@@ -88,7 +86,7 @@ First review
      - minor
      - 1 uW carried for bank recharge.
      - search bench, row search_power at typical
-     - see README table
+     - below the README table
 
 Second review
 -------------

@@ -14,9 +14,13 @@ Cut to 500 ns, the same run-2 deck took 226 CPU seconds with a 50 ps maximum ste
 100 ps, so the step is set by the truncation error and not by the maximum. The logic is 640 of the
 netlist's transistors and most of the cost. The KLU solver took 110 s for the same 500 ns at
 100 ps, but its output at 500 ns differed from the sparse solver's by 15% (0.206 V against
-0.241 V) while the attempt 2 rectifier was still starting up, so it was not taken. The run now
-stops 150 ns after the eighth falling edge (8.65 us) and has a 60-minute time-out. The search
-bench stays over its 20-minute budget, see the CPU page.
+0.241 V) while the attempt 2 rectifier was still starting up. With the attempt 3 rectifier, a
+scratch copy of run 2 from 0 V over 1 us at a 50 ps maximum step took 328 s with the sparse
+solver and 216 s with KLU, and the outputs at 1 us were 0.385 V and 0.375 V (2.5% apart; 10%
+apart at 500 ns, during start-up). Run 2 now uses KLU, and run 1 keeps the sparse solver of the
+harvest bench so that both find the best code alike. The run stops 150 ns after the eighth
+falling edge (8.65 us) and has a 60-minute time-out. The search bench stays over its 20-minute
+budget, see the CPU page.
 
 Leakage current does not settle
 -------------------------------

@@ -16,7 +16,42 @@ Coorec is an 800 MHz RF energy-harvesting rectifier IP for battery-free sensor t
 
 ## Results
 
-RESULTS_TABLE
+The table is signoff's table of the clean-clone run of `.ci/run` on 2026-12-24 (commit 454f70c), which ended SIGNOFF FAIL: the search bench reached its 60-minute time-out at tt and ff_hot, and the leakage deck lost its readings between runs. Both are mended since (the search bench now has 100 minutes, the leakage deck keeps its readings in variables). The search figures at tt and ff_hot below the table come from running that run's own run-2 decks to the end with ngspice, outside signoff. Every figure is from the schematic: nothing is drawn or extracted yet, and the model, logic bench and flow are not built. signoff/pending lists every open row with its reason.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| whole circuit at -15 dBm into 100 kohm, output once the search holds, typical | at least 0.5 |  | V |  |  |  | not measured |
+| whole circuit at -15 dBm into 100 kohm, output once the search holds | at least 0.5 |  | V |  |  |  | not measured |
+| search started one code below the best, distance from the best code from the fourth clock on | at most 1 |  | codes |  |  |  | not measured |
+| storage rail power of hold, comparator and logic during the search | at most 5 |  | uW |  |  |  | not measured |
+| output at -15 dBm and 800 MHz into 100 kohm, lowest of the best code and its two neighbours | at least 0.5 | 0.022769 | V | ss_cold prf_dbm=-15 rload=100000 | 0.022769 | 0.64072 | missed on the schematic |
+| output power over available source power at -5 dBm into 10 kohm, lowest of the best code and its two neighbours | at least 15 | 14.428 | % | ss_cold prf_dbm=-5 rload=10000 | 14.428 | 16.803 | missed on the schematic |
+| efficiency at -5 dBm into 10 kohm, typical | at least 25 | 16.803 | % | tt prf_dbm=-5 rload=10000 | 16.803 | 16.803 | missed on the schematic (stretch) |
+| output at -20 dBm into 100 kohm | at least 0.25 | 8.5625e-05 | V | ss_cold prf_dbm=-20 rload=100000 | 8.5625e-05 | 0.10089 | missed on the schematic (stretch) |
+| current into the output held at 1.0 V with RF removed, at 85 C | at most 200 |  | nA |  |  |  | not measured |
+| untrimmed comparator offset sigma at 0.5 V common mode, schematic mismatch | at most 8 | 4.0653 | mV | tt, sigma of 30 samples | 4.0653 | 4.0653 | met on the schematic |
+| model, pad capacitance 20% high and 20% low, clocks until the search holds, worst start code | at most 24 |  | clocks |  |  |  | not measured |
+| model, output at the held code over the best output of an exhaustive sweep, pad 20% high and low | at least 90 |  | % |  |  |  | not measured |
+| model output against the extracted transistors at -15 dBm, with pad capacitance between the model's table points, at the codes that the model holds there | at most 10 |  | % |  |  |  | not measured |
+| self-checking bench of the search logic around the model | at most 0 |  | checks |  |  |  | not measured |
+| Icarus reset test, outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
+| routing and DRC violations after the stock OpenROAD flow | at most 0 |  | violations |  |  |  | not measured |
+| worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| comparator decision after firing, 9 mV step at vout from 0.2 V to 1.2 V | at most 50 | 31.884 | ns | ss_cold | 4.411 | 31.884 | met on the schematic |
+| magnitude of the mean offset referred to vout with both samplers in place | at most 3 | 0.5625 | mV | tt | 0.5625 | 0.5625 | met on the schematic |
+| clocks of the search in which the logic saw no done | at most 0 |  | clocks |  |  |  | not measured |
+| largest voltage across any two terminals of a rectifier or bank device at -5 dBm | at most 1.98 | 2.0086 | V | ff_hot prf_dbm=-5 rload=10000 | 1.6527 | 2.0086 | missed on the schematic |
+| model table against transistor runs at pad 0.9 and 1.1 pF | at most 10 |  | % |  |  |  | not measured |
+| bank capacitance across the legs, code 15 less code 0, at 800 MHz | at least 300 | 322.13 | fF | ff_hot | 322.13 | 432.94 | met on the schematic |
+| mean bank step across the legs | at least 20, at most 25 | 28.863 | fF | ss_cold | 21.475 | 28.863 | missed on the schematic |
+| largest distance of a bank step from the mean step | at most 0.5 | 0.036761 | LSB | ff_hot | 0.033939 | 0.036761 | met on the schematic |
+| lowest parallel resistance of the bank across the legs over all codes, at 800 MHz | at least 50 | 39.641 | kohm | ss_cold | 39.641 | 60.307 | missed on the schematic |
+
+SEARCH_DIRECT
+
+Whole circuit at ss_cold in that run (search bench): the search went 6, 7, 5, 6 from code 5 and locked on the best code 6 at the fourth falling edge, with vout 0.400 V, code_error 0, undecided_clocks 0 and 2.54 uW from vstore.
+
 
 ## Use
 
