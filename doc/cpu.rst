@@ -116,4 +116,5 @@ minutes and the harvest bench's 30, so that they finish within CI's 120 minutes.
 the search bench that have not been tried yet: fewer logic cells than the 89 of the area mapping,
 and a second look at the comparator's idle cost.
 
-SEARCH_TIMES
+Run 2 of the search at tt and ff_hot, started again by hand from the CI run's own decks with only
+two simulations on the machine, had not finished after 37 minutes either.

@@ -29,7 +29,7 @@ First review
      - serious
      - The comparator latch holds ``up`` and ``done`` until the next rising edge of its clock.
      - search bench, row undecided (undecided_clocks at most 0) at every corner
-     - 0 at ss_cold; tt and ff_hot below the README table
+     - 0 at ss_cold; tt and ff_hot not measured yet (time-out)
    * - R3
      - PMOS comparator pair and transmission gate out of range at ss_cold for vout near 1 V.
      - serious
@@ -49,7 +49,7 @@ First review
      - vout held at 1.0 V, RF at -15 dBm for 2 us then removed with a 5 ns ramp, repeated half a
        period later, larger kept; the symmetric start printed beside it.
      - leakage bench at every corner, 85 C
-     - unmet: about 2.3 uA at tt and 2.6 uA at ff_hot, still changing after 60 us; listed
+     - unmet: 1.8 to 2.6 uA at tt and ff_hot, still changing 60 us after the RF stops; listed
    * - R6
      - Off bank switch nodes reach 2.4 V to 2.55 V at -5 dBm.
      - serious
@@ -86,7 +86,7 @@ First review
      - minor
      - 1 uW carried for bank recharge.
      - search bench, row search_power at typical
-     - below the README table
+     - not measured yet at tt (time-out); 2.54 uW at ss_cold, for information
 
 Second review
 -------------

@@ -33,3 +33,16 @@ the current into vout still swung between -1.3 uA and 5.1 uA from 5 us to 8 us, 
 be read there. The deck loosens the truncation error (``trtol=30``), which cut the same 8 us to
 20 s, and reads the current only where it changes by under 1% over the last 10 us of a 62 us run.
 A reading that has not settled is printed as 1e9 nA with a message, so it fails the row.
+
+Harvest staircase reads before the output settles
+-------------------------------------------------
+
+At ss_cold and -15 dBm the harvest bench gave 0.023 V as the lowest of the best code and its
+neighbours, with every code's level below 0.13 V, while search run 2 at the same corner, power
+and load held code 6 and reached 0.400 V at the eighth falling edge (both from the clean-clone
+CI run). At tt the code-7 level was still rising at the end of its 500 ns step. The rectifier's
+settling time at -15 dBm is several microseconds, well beyond the 0.2 us of the timing budget, so
+the 500 ns steps of the staircase read the output while it is still climbing, and the harvest
+figures at -15 dBm are low by an amount that depends on the corner. No fix is in yet: a longer
+step multiplies the harvest bench's CPU time, and a settling check that fails an unsettled level
+is the other way. The item is listed in signoff/pending.

@@ -16,7 +16,7 @@ Coorec is an 800 MHz RF energy-harvesting rectifier IP for battery-free sensor t
 
 ## Results
 
-The table is signoff's table of the clean-clone run of `.ci/run` on 2026-12-24 (commit 454f70c), which ended SIGNOFF FAIL: the search bench reached its 60-minute time-out at tt and ff_hot, and the leakage deck lost its readings between runs. Both are mended since (the search bench now has 100 minutes, the leakage deck keeps its readings in variables). The search figures at tt and ff_hot below the table come from running that run's own run-2 decks to the end with ngspice, outside signoff. Every figure is from the schematic: nothing is drawn or extracted yet, and the model, logic bench and flow are not built. signoff/pending lists every open row with its reason.
+The table is signoff's table of the clean-clone run of `.ci/run` on 2026-12-24 (commit 454f70c), which ended SIGNOFF FAIL: the search bench reached its 60-minute time-out at tt and ff_hot, and the leakage deck lost its readings between runs. Both are mended since (the search bench now has 100 minutes, the leakage deck keeps its readings in variables). The run-2 decks of the search at tt and ff_hot were run again to the end with ngspice outside signoff; they had not finished 37 minutes later, when this page was written, so the search rows at tt and ff_hot have no figure yet. Every figure is from the schematic: nothing is drawn or extracted yet, and the model, logic bench and flow are not built. signoff/pending lists every open row with its reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -47,8 +47,6 @@ The table is signoff's table of the clean-clone run of `.ci/run` on 2026-12-24 (
 | mean bank step across the legs | at least 20, at most 25 | 28.863 | fF | ss_cold | 21.475 | 28.863 | missed on the schematic |
 | largest distance of a bank step from the mean step | at most 0.5 | 0.036761 | LSB | ff_hot | 0.033939 | 0.036761 | met on the schematic |
 | lowest parallel resistance of the bank across the legs over all codes, at 800 MHz | at least 50 | 39.641 | kohm | ss_cold | 39.641 | 60.307 | missed on the schematic |
-
-SEARCH_DIRECT
 
 Whole circuit at ss_cold in that run (search bench): the search went 6, 7, 5, 6 from code 5 and locked on the best code 6 at the fourth falling edge, with vout 0.400 V, code_error 0, undecided_clocks 0 and 2.54 uW from vstore.
 
