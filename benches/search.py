@@ -108,8 +108,8 @@ def search_deck(header, netlist, code_init, initial):
             + levels
             + "clocked locked 0 5f\n"
             + ic
-            + "* the whole circuit runs 1.5 times faster with klu, within 3% of the sparse solver once started\n"
-            + ".option klu\n"
+            + "* klu with device bypass is the fastest solver setting measured on this netlist\n"
+            + ".option klu bypass=1\n"
             + f".save {saves}\n"
             + f".tran {STEP:g} {stop:g} 0 {STEP:g}\n"
             + ".control\nrun\n"

@@ -118,3 +118,8 @@ and a second look at the comparator's idle cost.
 
 Run 2 of the search at tt and ff_hot, started again by hand from the CI run's own decks with only
 two simulations on the machine, had not finished after 37 minutes either.
+
+With the 20 pF decoupling on vstore and ``.option klu bypass=1`` in run 2 (see the whole-circuit
+design notes), ``signoff sim signoff/coorec.toml search`` took 8 minutes for run 1 and 46 minutes
+for run 2 at tt, and 24 and 63 minutes at ff_hot, with four simulations on the machine. These
+runs were not repeated in CI.

@@ -86,7 +86,7 @@ First review
      - minor
      - 1 uW carried for bank recharge.
      - search bench, row search_power at typical
-     - not measured yet at tt (time-out); 2.54 uW at ss_cold, for information
+     - 6.77 uW at tt from signoff sim of the search bench, missed and listed in signoff/pending; 2.54 uW at ss_cold
 
 Second review
 -------------

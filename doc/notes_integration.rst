@@ -22,6 +22,59 @@ harvest bench so that both find the best code alike. The run stops 150 ns after 
 falling edge (8.65 us) and has a 60-minute time-out. The search bench stays over its 20-minute
 budget, see the CPU page.
 
+Search beyond the 100-minute time-out at ff_hot
+-----------------------------------------------
+
+In the CI run of commit a9acbc9 the search bench at ff_hot had not finished after 100 minutes,
+while tt finished and ss_cold took 29 minutes. Scratch copies of the run-2 deck, cut to 150 ns
+from the same initial state, showed where the time goes. At ff_hot the run needed 6.0 Newton
+iterations a time point against 4.2 at tt (51.8 and 27.9 CPU seconds for 150 ns). With the logic
+replaced by fixed levels the same 150 ns took 5.8 s at ff_hot and 4.6 s at tt, so the 640
+transistors of the logic take about 85% of the run. Their cost grows with the iterations, and the
+iterations grow with the ripple that the rectifier's bias current and the comparator put on vstore
+through the rail's 10 ohm source. A 20 pF capacitor on vstore cut the ff_hot copy to 11658
+iterations (3.8 a point) and 32.4 s, and device bypass (``.option bypass=1``), which had gained
+nothing at tt without it, cut it further to 26.2 s. At tt the two together gave 18.7 s against 27.9 s.
+The output at 150 ns moved by about 0.1%.
+
+The fix is a decoupling capacitor of ten 31.5 x 31.5 um MIM units (about 20 pF) on vstore in
+spice/coorec.spice, which a storage rail that feeds a clocked comparator needs in any case, and
+``.option klu bypass=1`` in run 2. Run 1 keeps the sparse solver: neither KLU nor bypass changed
+its time (18.5 s against 19.4 s and 18.7 s for 300 ns at ff_hot).
+
+KLU without RF
+--------------
+
+A scratch deck of the whole circuit without RF, with vout from a source, took 37 Newton
+iterations a time point with KLU and 3.5 with the sparse solver (133222 iterations for 30 ns
+against 162). The logic alone, and the logic with the comparator and samplers on ideal sources,
+converged in 3.5 iterations with either solver, so the slow case needs the logic, the samplers
+and the comparator together, in quiet operation. Decks without RF therefore use the sparse solver.
+
+Logic wrong at a 1 ns maximum step
+----------------------------------
+
+In the same kind of deck with a 1 ns maximum step, the code register changed at rising clock
+edges too, and a search from code 7 went 8, 9, 11, 9. The logic alone on ideal sources did the
+same at 1 ns (8 to 15 within 2 ns of a rising edge) and was correct at 0.2 ns over the first
+rising edge after the release, and a single
+dfrtn_1 switched only on falling edges at every clock edge from 0.2 ns to 5 ns. The fault is
+the integration step, which lets both latches of each flip-flop conduct during the edge, not
+the logic. Every deck that holds the logic needs a maximum step of 0.2 ns or less. Search run
+2 uses 50 ps.
+
+Results after the change
+------------------------
+
+``signoff sim signoff/coorec.toml search`` at tt and at ff_hot, run together on this machine
+with two other simulations, gave these figures. At tt run 1 took 8 minutes and run 2 46 minutes,
+and the search went from code 7 to lock with vout 0.754 V, code_error 1, undecided_clocks 0 and
+6.77 uW. At ff_hot run 1 took 24 minutes and run 2 63 minutes (87 minutes in all, against the
+100-minute time-out), with best code 10, vout 0.725 V, code_error 1, undecided_clocks 0 and
+7.13 uW. function_tt, search_clocks and undecided are met at both corners. search_power
+misses its 5 uW at tt and is listed in signoff/pending. Both runs remain far over the 20-minute
+budget of the architecture.
+
 Leakage current does not settle
 -------------------------------
 

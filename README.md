@@ -48,6 +48,8 @@ The table is signoff's table of the clean-clone run of `.ci/run` on 2026-12-24 (
 | largest distance of a bank step from the mean step | at most 0.5 | 0.036761 | LSB | ff_hot | 0.033939 | 0.036761 | met on the schematic |
 | lowest parallel resistance of the bank across the legs over all codes, at 800 MHz | at least 50 | 39.641 | kohm | ss_cold | 39.641 | 60.307 | missed on the schematic |
 
+Since that run, a 20 pF decoupling capacitor on vstore and device bypass in the search's run 2 brought the search at ff_hot inside its time-out. `signoff sim signoff/coorec.toml search` at tt gave vout 0.754 V once the search holds, code_error 1, undecided_clocks 0 and 6.77 uW from vstore, so function_tt, search_clocks and undecided are met and search_power is missed there. At ff_hot the same bench gave 0.725 V, code_error 1, undecided_clocks 0 and 7.13 uW. A clean-clone CI run has not been made since these changes.
+
 Whole circuit at ss_cold in that run (search bench): the search went 6, 7, 5, 6 from code 5 and locked on the best code 6 at the fourth falling edge, with vout 0.400 V, code_error 0, undecided_clocks 0 and 2.54 uW from vstore.
 
 
