@@ -112,9 +112,8 @@ once on the eight cores, so each run shared the machine with seven others for mo
 
 The whole CI run took 61 minutes, against the aim of 30, and the search bench is the long pole.
 Every harvest run and the search bench are over budget. The search bench's time-out is now 100
-minutes and the harvest bench's 30, so that they finish within CI's 120 minutes. Ways to shorten
-the search bench that have not been tried yet: fewer logic cells than the 89 of the area mapping,
-and a second look at the comparator's idle cost.
+minutes and the harvest bench's 30, so that they finish within CI's 120 minutes. Fewer logic
+cells than the 89 of the area mapping have not been tried yet.
 
 Run 2 of the search at tt and ff_hot, started again by hand from the CI run's own decks with only
 two simulations on the machine, had not finished after 37 minutes either.

@@ -27,8 +27,10 @@ Search beyond the 100-minute time-out at ff_hot
 
 In the CI run of commit a9acbc9 the search bench at ff_hot had not finished after 100 minutes,
 while tt finished and ss_cold took 29 minutes. Scratch copies of the run-2 deck, cut to 150 ns
-from the same initial state, showed where the time goes. At ff_hot the run needed 6.0 Newton
-iterations a time point against 4.2 at tt (51.8 and 27.9 CPU seconds for 150 ns). With the logic
+from the same initial state, showed where the time goes. These copies ran without signoff's
+one-thread setting, so their seconds (ngspice's analysis time) compare with each other and not
+with the bench times. At ff_hot the run needed 6.0 Newton iterations a time point against 4.2 at
+tt (51.8 and 27.9 s for 150 ns). With the logic
 replaced by fixed levels the same 150 ns took 5.8 s at ff_hot and 4.6 s at tt, so the 640
 transistors of the logic take about 85% of the run. Their cost grows with the iterations, and the
 iterations grow with the ripple that the rectifier's bias current and the comparator put on vstore
@@ -57,23 +59,18 @@ Logic wrong at a 1 ns maximum step
 In the same kind of deck with a 1 ns maximum step, the code register changed at rising clock
 edges too, and a search from code 7 went 8, 9, 11, 9. The logic alone on ideal sources did the
 same at 1 ns (8 to 15 within 2 ns of a rising edge) and was correct at 0.2 ns over the first
-rising edge after the release, and a single
-dfrtn_1 switched only on falling edges at every clock edge from 0.2 ns to 5 ns. The fault is
+rising edge after the release. A single dfrtn_1 switched only on falling edges with clock edges
+of 0.2 ns to 5 ns. The fault is
 the integration step, which lets both latches of each flip-flop conduct during the edge, not
 the logic. Every deck that holds the logic needs a maximum step of 0.2 ns or less. Search run
 2 uses 50 ps.
 
-Results after the change
-------------------------
+Result
+------
 
-``signoff sim signoff/coorec.toml search`` at tt and at ff_hot, run together on this machine
-with two other simulations, gave these figures. At tt run 1 took 8 minutes and run 2 46 minutes,
-and the search went from code 7 to lock with vout 0.754 V, code_error 1, undecided_clocks 0 and
-6.77 uW. At ff_hot run 1 took 24 minutes and run 2 63 minutes (87 minutes in all, against the
-100-minute time-out), with best code 10, vout 0.725 V, code_error 1, undecided_clocks 0 and
-7.13 uW. function_tt, search_clocks and undecided are met at both corners. search_power
-misses its 5 uW at tt and is listed in signoff/pending. Both runs remain far over the 20-minute
-budget of the architecture.
+With both changes the search bench finished at tt and at ff_hot under ``signoff sim``; the
+figures are in the README and the times on the CPU page. It stays far over the 20-minute budget
+of the architecture.
 
 Leakage current does not settle
 -------------------------------

@@ -16,16 +16,16 @@ xlogic clk rst_n code_init0 code_init1 code_init2 code_init3 up done ready
 * storage rail decoupling, 20 pF of MIM over the logic
 * the comparator's firing current and the rectifier's bias ripple would otherwise reach
 * every logic gate through the rail's source resistance
-xdecouple1 vstore vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
-xdecouple2 vstore vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
-xdecouple3 vstore vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
-xdecouple4 vstore vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
-xdecouple5 vstore vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
-xdecouple6 vstore vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
-xdecouple7 vstore vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
-xdecouple8 vstore vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
-xdecouple9 vstore vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
-xdecouple10 vstore vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+xdecouple1 vstore vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
+xdecouple2 vstore vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
+xdecouple3 vstore vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
+xdecouple4 vstore vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
+xdecouple5 vstore vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
+xdecouple6 vstore vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
+xdecouple7 vstore vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
+xdecouple8 vstore vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
+xdecouple9 vstore vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
+xdecouple10 vstore vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 
 * wire estimates between blocks
 cwire_vout vout vss 10f
