@@ -120,5 +120,7 @@ two simulations on the machine, had not finished after 37 minutes either.
 
 With the 20 pF decoupling on vstore and ``.option klu bypass=1`` in run 2 (see the whole-circuit
 design notes), ``signoff sim signoff/coorec.toml search`` took 8 minutes for run 1 and 46 minutes
-for run 2 at tt, and 24 and 63 minutes at ff_hot, with four simulations on the machine. These
-runs were not repeated in CI.
+for run 2 at tt, and 24 and 63 minutes at ff_hot, with four simulations on the machine. In
+the clean-clone run of ``.ci/run`` of commit 66b9b0c (81 minutes in all), run 1 and run 2 took 6
+and 39 minutes at tt, 9 and 27 minutes at ss_cold, and 17 and 64 minutes at ff_hot, read from the
+file times of the run folders. The search at ff_hot is the long pole of CI.

@@ -16,14 +16,14 @@ Coorec is an 800 MHz RF energy-harvesting rectifier IP for battery-free sensor t
 
 ## Results
 
-The table is signoff's table of the clean-clone run of `.ci/run` on 2026-12-24 (commit 454f70c), which ended SIGNOFF FAIL: the search bench reached its 60-minute time-out at tt and ff_hot, and the leakage deck lost its readings between runs. Both are mended since (the search bench now has 100 minutes, the leakage deck keeps its readings in variables). The run-2 decks of the search at tt and ff_hot were run again to the end with ngspice outside signoff; they had not finished 37 minutes later, when this page was written, so the search rows at tt and ff_hot have no figure yet. Every figure is from the schematic: nothing is drawn or extracted yet, and the model, logic bench and flow are not built. signoff/pending lists every open row with its reason.
+The table is signoff's table of the clean-clone run of `.ci/run` on 2026-12-24 (commit 66b9b0c, 81 minutes), which ended SIGNOFF FAIL on one row that signoff/pending did not list: search_clocks, with code_error 2 at ss_cold. The row is listed since. Every other failing row stands in signoff/pending with its reason. Every figure is from the schematic. Nothing is drawn or extracted yet, and the model, logic bench and flow are not built. The reverse leakage has no figure, because the readings at tt and ff_hot do not settle and the ss_cold run fails its operating point.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole circuit at -15 dBm into 100 kohm, output once the search holds, typical | at least 0.5 |  | V |  |  |  | not measured |
-| whole circuit at -15 dBm into 100 kohm, output once the search holds | at least 0.5 |  | V |  |  |  | not measured |
-| search started one code below the best, distance from the best code from the fourth clock on | at most 1 |  | codes |  |  |  | not measured |
-| storage rail power of hold, comparator and logic during the search | at most 5 |  | uW |  |  |  | not measured |
+| whole circuit at -15 dBm into 100 kohm, output once the search holds, typical | at least 0.5 | 0.75382 | V | tt | 0.75382 | 0.75382 | met on the schematic |
+| whole circuit at -15 dBm into 100 kohm, output once the search holds | at least 0.5 | 0.32055 | V | ss_cold | 0.32055 | 0.75382 | missed on the schematic |
+| search started one code below the best, distance from the best code from the fourth clock on | at most 1 | 2 | codes | ss_cold | 1 | 2 | missed on the schematic |
+| storage rail power of hold, comparator and logic during the search | at most 5 | 6.7684 | uW | tt | 6.7684 | 6.7684 | missed on the schematic |
 | output at -15 dBm and 800 MHz into 100 kohm, lowest of the best code and its two neighbours | at least 0.5 | 0.022769 | V | ss_cold prf_dbm=-15 rload=100000 | 0.022769 | 0.64072 | missed on the schematic |
 | output power over available source power at -5 dBm into 10 kohm, lowest of the best code and its two neighbours | at least 15 | 14.428 | % | ss_cold prf_dbm=-5 rload=10000 | 14.428 | 16.803 | missed on the schematic |
 | efficiency at -5 dBm into 10 kohm, typical | at least 25 | 16.803 | % | tt prf_dbm=-5 rload=10000 | 16.803 | 16.803 | missed on the schematic (stretch) |
@@ -40,7 +40,7 @@ The table is signoff's table of the clean-clone run of `.ci/run` on 2026-12-24 (
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | comparator decision after firing, 9 mV step at vout from 0.2 V to 1.2 V | at most 50 | 31.884 | ns | ss_cold | 4.411 | 31.884 | met on the schematic |
 | magnitude of the mean offset referred to vout with both samplers in place | at most 3 | 0.5625 | mV | tt | 0.5625 | 0.5625 | met on the schematic |
-| clocks of the search in which the logic saw no done | at most 0 |  | clocks |  |  |  | not measured |
+| clocks of the search in which the logic saw no done | at most 0 | 0 | clocks | tt | 0 | 0 | met on the schematic |
 | largest voltage across any two terminals of a rectifier or bank device at -5 dBm | at most 1.98 | 2.0086 | V | ff_hot prf_dbm=-5 rload=10000 | 1.6527 | 2.0086 | missed on the schematic |
 | model table against transistor runs at pad 0.9 and 1.1 pF | at most 10 |  | % |  |  |  | not measured |
 | bank capacitance across the legs, code 15 less code 0, at 800 MHz | at least 300 | 322.13 | fF | ff_hot | 322.13 | 432.94 | met on the schematic |
@@ -48,9 +48,13 @@ The table is signoff's table of the clean-clone run of `.ci/run` on 2026-12-24 (
 | largest distance of a bank step from the mean step | at most 0.5 | 0.036761 | LSB | ff_hot | 0.033939 | 0.036761 | met on the schematic |
 | lowest parallel resistance of the bank across the legs over all codes, at 800 MHz | at least 50 | 39.641 | kohm | ss_cold | 39.641 | 60.307 | missed on the schematic |
 
-Since that run, a 20 pF decoupling capacitor on vstore and device bypass in the search's run 2 brought the search at ff_hot inside its time-out. `signoff sim signoff/coorec.toml search` at tt gave vout 0.754 V once the search holds, code_error 1, undecided_clocks 0 and 6.77 uW from vstore, so function_tt, search_clocks and undecided are met and search_power is missed there. At ff_hot the same bench gave 0.725 V, code_error 1, undecided_clocks 0 and 7.13 uW. A clean-clone CI run has not been made since these changes.
+Whole circuit in that run (search bench, started one code below the best):
 
-Whole circuit at ss_cold in that run (search bench): the search went 6, 7, 5, 6 from code 5 and locked on the best code 6 at the fourth falling edge, with vout 0.400 V, code_error 0, undecided_clocks 0 and 2.54 uW from vstore.
+| Corner | Best code | Codes at the eight falling edges | vout | code_error | undecided_clocks | Storage power |
+|---|---|---|---|---|---|---|
+| tt | 8 | 8 6 7 7 7 7 7 7 | 0.754 V | 1 | 0 | 6.77 uW |
+| ss_cold | 6 | 6 7 5 4 5 5 5 5 | 0.321 V | 2 | 0 | 2.73 uW |
+| ff_hot | 10 | 10 8 9 9 9 9 9 9 | 0.725 V | 1 | 0 | 7.13 uW |
 
 
 ## Use
