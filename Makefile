@@ -8,7 +8,7 @@ export TMPDIR := /tmp
 LEAVES := rectifier cap_bank sample_hold comparator
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/search_logic.spice
 
-.PHONY: all netlists sim test unit stress far-start clean
+.PHONY: all netlists sim test unit far-start offset-search crossings clean
 
 all: netlists
 
@@ -37,6 +37,7 @@ unit: build/synth/search_logic.v
 	$(PYTHON) -m pytest -q benches/tests tools/tests
 	tests/rtl/run.sh
 	tests/rtl/run.sh gates
+	tests/junction/run.sh
 
 test: netlists unit
 	@status=0; for config in signoff/*.toml; do \
@@ -46,10 +47,6 @@ test: netlists unit
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-# rewrites the device stress section of the harvest deck after a block change
-stress: build/netlist/rectifier.spice build/netlist/cap_bank.spice
-	$(PYTHON) benches/write_stress.py
-
 # search runs from three codes below and above the best at every corner, outside CI
 far-start: netlists
 	@for corner in tt ss_cold ff_hot; do for offset in -3 3; do \
@@ -57,6 +54,30 @@ far-start: netlists
 	  SEARCH_START_OFFSET=$$offset signoff sim signoff/coorec.toml search --corner $$corner \
 	    --out build/signoff/far$$offset.$$corner || true; \
 	done; done
+
+# search at tt from one below the best with one comparator input device shifted by plus and
+# minus three sigma of the offset bench's figure, outside CI
+CMP_SIGMA_MV ?= 4.07
+offset-search: netlists
+	@for sign in 1 -1; do \
+	  shift=$$($(PYTHON) -c "print($$sign * 3 * $(CMP_SIGMA_MV))"); \
+	  echo "== search with the comparator shifted by $$shift mV at tt"; \
+	  SEARCH_CMP_SHIFT_MV=$$shift signoff sim signoff/coorec.toml search --corner tt \
+	    --out build/signoff/offset$$sign.tt || true; \
+	done
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS := ss_cold_high ff_hot_low ss_passives_low ff_passives_high
+crossings: netlists
+	@for corner in $(CROSSINGS); do for bench in bank decide rail; do \
+	  echo "== $$bench at $$corner"; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner \
+	    --out build/signoff/crossing.$$bench.$$corner || true; \
+	done; \
+	echo "== harvest at -15 dBm at $$corner"; \
+	signoff sim benches/crossings.toml harvest --corner $$corner --at prf_dbm=-15 --at rload=100000 \
+	  --out build/signoff/crossing.harvest.$$corner || true; \
+	done
 
 clean:
 	rm -rf build

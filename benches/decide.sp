@@ -13,14 +13,26 @@ rbest best_src trk_best 100
 vnow now_src 0 pulse({vdd} 0 1000n 5n 5n 495n 1u)
 rnow now_src trk_now 100
 
-* vout: 20 kohm onto 2 pF and the 100 kohm load, so vout is 5/6 of the source
-vsrc src 0 pwl(0 {1.2*l0} 600n {1.2*l0} 605n {1.2*(l0+s0)}
-+ 1200n {1.2*(l0+s0)} 1205n {1.2*l1} 1600n {1.2*l1} 1605n {1.2*(l1+s1)}
-+ 2200n {1.2*(l1+s1)} 2205n {1.2*l2} 2600n {1.2*l2} 2605n {1.2*(l2+s2)}
-+ 3200n {1.2*(l2+s2)} 3205n {1.2*l3} 3600n {1.2*l3} 3605n {1.2*(l3+s3)})
-rsrc src vout 20k
+* vout through the rectifier's output resistance onto 2 pF and the 100 kohm load.
+* rout is the load line of build/netlist/rectifier.spice at tt, -15 dBm, code 8: 0.622 V
+* into 100 kohm and 1.356 V into 10 Mohm after 12 us, still rising, so 118 kohm or more.
+.param rout=120k rload=100k gain={(rout+rload)/rload}
+vsrc src 0 pwl(0 {gain*l0} 600n {gain*l0} 605n {gain*(l0+s0)}
++ 1100n {gain*(l0+s0)} 1105n {gain*l1} 1600n {gain*l1} 1605n {gain*(l1+s1)}
++ 2100n {gain*(l1+s1)} 2105n {gain*l2} 2600n {gain*l2} 2605n {gain*(l2+s2)}
++ 3100n {gain*(l2+s2)} 3105n {gain*l3} 3600n {gain*l3} 3605n {gain*(l3+s3)})
+rsrc src vout {rout}
 cout vout 0 2p
-rload vout 0 100k
+rload vout 0 {rload}
+
+* the jumps between levels are forced through a bench switch after each decision and
+* before hold_best reconnects, because through rout alone they would still be settling
+* when hold_best holds. The sampler droops are left to rout.
+vpreset preset 0 pwl(0 {l0} 1090n {l0} 1095n {l1} 2090n {l1} 2095n {l2} 3090n {l2} 3095n {l3})
+vforce force 0 pwl(0 0 1100n 0 1101n 1 1180n 1 1181n 0 2100n 0 2101n 1 2180n 1 2181n 0
++ 3100n 0 3101n 1 3180n 1 3181n 0)
+sforce preset vout force 0 force_switch
+.model force_switch sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
 xbest vout trk_best inn vstore 0 sample_hold
 xnow vout trk_now inp vstore 0 sample_hold

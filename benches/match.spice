@@ -3,7 +3,7 @@
 * balun, shunt inductor, bond wires and pads, driven from a 50 ohm source at in
 .subckt rf_match in rfp rfn vss cpad=1p
 .param fc=800meg q=30 pi=3.141592653589793
-.param lbal=105.9n cbal=0.3736p lshunt=41.6n lbond=2n
+.param lbal=85n cbal=0.4656p lshunt=37n lbond=2n
 
 * lattice balun
 l1 in l1r {lbal}

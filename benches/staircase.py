@@ -1,4 +1,4 @@
-"""Code staircase timing and rectifier node lists for the search bench."""
+"""Code staircase of the harvest bench and node lists read from block netlists."""
 
 import re
 from dataclasses import dataclass
@@ -32,44 +32,44 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
+PARAMETERS = ("start", "hold", "window", "edge")
+
+
 def from_deck(text):
-    """The staircase of the harvest deck, from its .param line of start, hold and window."""
+    """The staircase of a harvest deck, from its .param line of start, hold, window and edge."""
     for line in text.splitlines():
         fields = line.split()
         if fields and fields[0].lower() == ".param" and any(f.startswith("hold=") for f in fields):
             values = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
-            try:
-                return Staircase(start=spice_number(values["start"]), hold=spice_number(values["hold"]),
-                                 window=spice_number(values["window"]),
-                                 edge=spice_number(values.get("edge", "5n")))
-            except KeyError as missing:
-                raise MeasureError(f"staircase parameter {missing} missing") from None
-    raise MeasureError("no staircase parameters in the harvest deck")
+            missing = [name for name in PARAMETERS if name not in values]
+            if missing:
+                raise MeasureError(f"staircase parameter {missing[0]} missing")
+            staircase = Staircase(*(spice_number(values[name]) for name in PARAMETERS))
+            if not (staircase.hold > staircase.window > 0 and staircase.start > 0
+                    and 0 < staircase.edge < staircase.hold):
+                raise MeasureError(f"staircase parameters out of order: {staircase}")
+            return staircase
+    raise MeasureError("no staircase parameters in the deck")
 
 
-HARVEST_DECK = Path(__file__).resolve().parent / "harvest.sp"
-STAIRCASE = from_deck(HARVEST_DECK.read_text())
+def staircase_parameters(staircase):
+    return (f".param start={staircase.start:.9g} hold={staircase.hold:.9g} "
+            f"window={staircase.window:.9g} edge={staircase.edge:.9g}\n")
 
 
-def bit_waveform(bit, staircase=STAIRCASE, startup_code=8):
-    """PWL points of one bank bit: the start-up code, then codes 0 to 15."""
-    level = startup_code >> bit & 1
-    points = [(0.0, level)]
-    for code in range(16):
-        new = code >> bit & 1
-        if new != level:
-            when = staircase.start + code * staircase.hold
-            points += [(when, level), (when + staircase.edge, new)]
-            level = new
-    return points
-
-
-def staircase_sources(staircase=STAIRCASE):
+def staircase_sources(startup_code=8):
+    """Bank bits through 1 kohm: startup_code until start, then codes 0 to 15, one each hold."""
     lines = []
-    for bit in range(4):
-        points = " ".join(f"{when:.9g} {{{'vdd' if level else 0}}}"
-                          for when, level in bit_waveform(bit, staircase))
-        lines.append(f"vbit{bit} bit{bit} 0 pwl({points})\nrbit{bit} bit{bit} b{bit} 1k\n")
+    for bit in range(3):
+        if startup_code >> bit & 1:
+            raise MeasureError(f"start-up code {startup_code} sets bit {bit}, which the pulses leave low")
+        width = 2 ** bit
+        lines.append(f"vbit{bit} bit{bit} 0 pulse(0 {{vdd}} {{start+{width}*hold}} {{edge}} {{edge}} "
+                     f"{{{width}*hold-edge}} {{{2 * width}*hold}})\n")
+    first = "{vdd}" if startup_code >> 3 & 1 else "0"
+    lines.append(f"vbit3 bit3 0 pwl(0 {first} {{start}} {first} {{start+edge}} 0 {{start+8*hold}} 0 "
+                 "{start+8*hold+edge} {vdd})\n")
+    lines += [f"rbit{bit} bit{bit} b{bit} 1k\n" for bit in range(4)]
     return "".join(lines)
 
 
@@ -110,8 +110,21 @@ def instance_pins(fields):
     return pins[:-1], pins[-1]
 
 
+PRIMITIVE_NETS = {"c": 2, "r": 2, "l": 2, "d": 2, "m": 4}
+
+
+def element_nets(fields):
+    """Nets of one netlist line and the subcircuit it places (None for a primitive)."""
+    letter = fields[0][0].lower()
+    if letter == "x":
+        return instance_pins(fields)
+    if letter in PRIMITIVE_NETS:
+        return fields[1:1 + PRIMITIVE_NETS[letter]], None
+    return [], None
+
+
 def stage_nodes(netlist, cell, prefix):
-    """Hierarchical names of every net inside cell, except its RF and ground ports."""
+    """Hierarchical names of every net inside cell, except its ports."""
     circuits = subcircuits(netlist)
     if cell not in circuits:
         raise MeasureError(f"no subcircuit {cell} in the netlist")
@@ -120,11 +133,9 @@ def stage_nodes(netlist, cell, prefix):
     def walk(name, path):
         ports, body = circuits[name]
         for fields in body:
-            if not fields[0].lower().startswith("x"):
-                continue
-            pins, model = instance_pins(fields)
+            pins, model = element_nets(fields)
             for net in pins:
-                if net not in ports and re.fullmatch(r"[A-Za-z0-9_]+", net):
+                if net not in ports and net != "0" and re.fullmatch(r"[A-Za-z0-9_]+", net):
                     node = f"{path}.{net}".lower()
                     if node not in found:
                         found.append(node)

@@ -159,39 +159,35 @@ All figures are from the schematic netlists with estimated wire loads.
      - Command
    * - decide_ns
      - tt
-     - 8.2 ns
+     - 1000 (wrong decisions, each within 8.9 ns)
      - 50 ns
      - ``signoff sim signoff/coorec.toml decide --corner tt``
    * - decide_ns
      - ss_cold
-     - 31.9 ns
+     - 1000 (wrong decisions, each within 29.2 ns)
      - 50 ns
      - ``signoff sim signoff/coorec.toml decide --corner ss_cold``
    * - decide_ns
      - ff_hot
-     - 4.4 ns
+     - 1000 (wrong decisions, each within 4.5 ns)
      - 50 ns
      - ``signoff sim signoff/coorec.toml decide --corner ff_hot``
    * - offset_mean_mv
-     - tt
-     - 0.56 mV
+     - tt, ss_cold, ff_hot
+     - 1000 (wrong decisions)
      - 3 mV
-     - decide at tt
-   * - offset_mean_mv
-     - ss_cold
-     - 0.56 mV
-     - 3 mV
-     - decide at ss_cold
-   * - offset_mean_mv
-     - ff_hot
-     - 0.56 mV
-     - 3 mV
-     - decide at ff_hot
+     - decide at each corner
    * - offset_mv, sigma of 30 samples
      - tt
      - 4.07 mV
      - 8 mV (target 5 mV)
      - ``signoff sim signoff/coorec.toml offset --corner tt``
+
+The decide bench drives vout through 120 kohm, the rectifier's output
+resistance at -15 dBm, and the samplers' reconnection dips then decide wrong
+(see the comparator design notes, reconnection droop). With 20 kohm every
+decision was right, decide_ns was 8.2, 31.9 and 4.4 ns at tt, ss_cold and
+ff_hot, and offset_mean_mv was 0.56 mV at each.
 
 The decide bench finds the trip step at each level by four bisections
 between -9 mV and +9 mV, so offset_mean_mv is resolved to 1.125 mV and the
@@ -224,6 +220,14 @@ corners below.
      - tt
      - 0.54 uW
      - 0.3 uW, not met
+   * - both samplers at 1 MHz, each switching every clock, copy of the decide deck with split supplies, 0.5 us to 4.5 us
+     - tt
+     - 0.97 uW
+     - 0.6 uW, not met
+   * - comparator at 1 MHz, the same run
+     - tt
+     - 0.79 uW
+     - 1 uW
 
 Limits and open items
 ---------------------
@@ -234,9 +238,9 @@ resistor) and the drive of the transmission gate. A variant with a 3 x 3 um
 capacitor and a 560 um resistor drew the same power.
 
 Every time hold_now starts to track it takes about Chold x vout / 2 from vout
-(about 0.28 pC, over 100 mV on 2 pF at 1.2 V). In the decide bench vout
-recovers within the low phase through 20 kohm, but in the whole circuit that
-recovery is set by the rectifier, so the search bench must show it.
+(about 0.28 pC, over 100 mV on 2 pF at 1.2 V). Through the rectifier's
+output resistance that dip does not recover in time, which the decide bench
+now shows.
 
 The tracking, droop and power figures come from scratch decks that are
 not project benches.

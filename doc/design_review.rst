@@ -131,3 +131,156 @@ Second review
        locked rises, and the figure fails when locked never rises.
      - search bench; benches/tests/test_search.py checks the window and the missing lock
      - fixed
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as netlists and waveforms, its benches and measurement code were run
+with planted bugs, and short decks confirmed each case. The plan's rectifier bias, benches and
+budgets were revised from it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 22 20 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - F1
+     - The whole-circuit run used KLU with device bypass, which gave an operating point with vstore
+       at 0.79 V and 83 mA from the rail at ss_cold, and a tt output of 0.774 V against 0.684 V
+       with the default solver.
+     - serious
+     - Every bench on the default solver without bypass. A bench that holds vstore fails when
+       vstore at the start is not within 1% of vdd.
+     - search, harvest and leakage benches at every corner; tests of the supply check in
+       benches/tests
+     - RESULT_F1
+   * - F2
+     - The kit's pw2dn and ps2dn diodes draw current in transient that never leaves the other
+       terminal (3.8 uA for a lone 30 um2 pw2dn at constant bias), which raised vout at tt from
+       0.403 V to 0.448 V and doubled the CPU time.
+     - serious
+     - Every pocket junction is kept as its capacitance at the operating bias.
+     - tests/junction/run.sh in ``make unit`` prints the kit diodes' imbalance and fails unless the
+       stand-in balances
+     - RESULT_F2
+   * - F3
+     - Every harvest level was read at the end of a 500 ns staircase step while the output still
+       rose, so the best code and every harvest figure followed the staircase's history.
+     - serious
+     - The staircase only ranks the codes. The best code and its neighbours are run at a fixed
+       code from below and above and count only when both agree within 1%.
+     - harvest and search benches; tests of the settling rule in benches/tests
+     - RESULT_F3
+   * - F4
+     - The PMOS gates have no drive at ss_cold (threshold 0.94 V against a 0.76 V to 0.87 V
+       source-gate peak), so the output stayed near 0.2 V.
+     - serious
+     - PMOS gates biased one replica Vsg below the stage output from a negative rail made from the
+       RF.
+     - harvest at ss_cold, rows vout_m15 and function
+     - RESULT_F4
+   * - F5
+     - With the RF removed the NMOS bias from vstore stays on, so each stage conducts in reverse
+       (about 340 nA a branch at ff_hot), and the bench kept the larger signed reading.
+     - serious
+     - Gate DC returns to the sources, references enabled only with RF, the magnitude judged, and
+       the operating point with the RF absent printed beside the transient.
+     - leakage bench at every corner
+     - RESULT_F5
+   * - F6
+     - Storage power 6.77 uW at tt, about 3.3 uW of it recharging the bank's off nodes at 1.49 V
+       after a carry, and hold_now tracking after the lock.
+     - serious
+     - Bank off level near 0.6 V to 0.8 V, hold_now stopped by locked, each block's share printed.
+     - search bench at tt (search_power and the shares p_rect_uw, p_bank_uw, p_samplers_uw,
+       p_cmp_uw, p_logic_uw); RTL self-check of sample_now after the lock
+     - RESULT_F6
+   * - F7
+     - Each sampler pulls vout down by about 9% when it reconnects, and the decide bench drove vout
+       through 20 kohm, so the difference never showed.
+     - serious
+     - The decide bench drives vout through the rectifier's output resistance.
+     - decide bench, kickback_offset and decide_time at every corner
+     - RESULT_F7
+   * - F8
+     - Planted bugs passed the tests: code_error read from the fifth edge, a moved vout window, and
+       staircase timing typed beside the deck.
+     - serious
+     - Tests with a code two away at the fourth edge, a ramped vout, and the timing read from the
+       deck's own parameters.
+     - benches/tests
+     - RESULT_F8
+   * - F9
+     - The 0.42/20 um reference devices lie in a bin whose Pclm is negative at ss, and signoff
+       turns the model check off.
+     - moderate
+     - Every new or changed size run once in plain ngspice with the model check on at each corner.
+     - plain ngspice runs recorded in the RF core and bank design notes
+     - RESULT_F9
+   * - F10
+     - The logic's transistor netlist had no junction areas, so search_power read low.
+     - moderate
+     - Junction areas estimated from the cell layouts by the netlist generator.
+     - tools/tests; search bench at tt
+     - RESULT_F10
+   * - F11
+     - README, pending list and review table disagreed.
+     - minor
+     - Every figure taken from one run's report.
+     - README, signoff/pending, this table
+     - RESULT_F11
+   * - F12
+     - CI took 83 minutes, the search at ff_hot alone 81.
+     - serious
+     - Default solver without the diodes' current, the search stopped one clock after the lock,
+       settled readings that start near the answer; CI at most 45 minutes.
+     - doc/cpu.rst from the clean-clone run
+     - RESULT_F12
+   * - P1
+     - One unloaded stage makes at most -0.55 V, while the PMOS gates need about -0.85 V at
+       start-up.
+     - critical
+     - A negative rail pump of two or more stages reaching -1.0 V or lower with its real load,
+       shown starting from 0 V at ss_cold.
+     - rail bench, row neg_rail at every corner
+     - RESULT_P1
+   * - P2
+     - With no DC path the bias holds its peak after the RF stops, and after a code step the rail
+       keeps the previous code's bias.
+     - high
+     - Gate DC returns to the sources, references enabled only with RF, the bias following the RF
+       level in both directions.
+     - leakage bench; settle_ns toward and away from the best code
+     - RESULT_P2
+   * - P3
+     - The bias offset adds to every gate-drain peak, about 2.47 V at -5 dBm and ss_cold.
+     - high
+     - The offset shrinks as the swing grows.
+     - harvest at -5 dBm, row device_stress at every corner
+     - RESULT_P3
+   * - P4
+     - A slope rule passes any tail slower than 100 us.
+     - high
+     - Only agreement of both approaches within 1% counts, and the lower is reported.
+     - tests of the settling rule in benches/tests
+     - RESULT_P4
+   * - P5
+     - Settled readings at ss_cold could take 12 to 25 minutes a harvest run.
+     - high
+     - Approaches start near the answer, start-up from 0 V only at the best code, budgets from
+       measured times.
+     - doc/cpu.rst
+     - RESULT_P5
+   * - P6
+     - A settle limit of 800 ns lets hold_now read unsettled levels, a 3 sigma shift of one input
+       device is not 3 sigma of offset, and a power row on part of the rail passes 6.77 uW.
+     - minor
+     - settle_ns at most 400, the shift sized to the comparator's 3 sigma, the power row on the
+       whole draw from vstore.
+     - harvest (settle_ns), search (p_store_uw), comparator offset runs at tt
+     - RESULT_P6

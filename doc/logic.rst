@@ -64,13 +64,15 @@ ready           input      clk and the comparator's delayed clock
 code[3:0]       output     present code, the bank bits
 locked          output     the search holds
 sample_best     output     not started, or (searching and up and done and ready)
-sample_now      output     not (clk and started)
+sample_now      output     not (clk and started) and not locked
 fire            output     clk and started and not locked, the comparator clock
 vstore, vss     supply     logic supply and ground
 ==============  =========  ===========================================================
 
 fire and sample_now change only with clk and with flip-flops that change at
-the falling edge, where clk is already low. When rst_n falls during the high
+the falling edge, where clk is already low. sample_now falls with locked and
+stays low until rst_n falls, so hold_now draws no charge from vout or vstore
+while the code holds. When rst_n falls during the high
 phase of a locked search, locked clears one gate ahead of started, so fire
 pulses high for about one gate delay. That pulse only clears the comparator
 latch, which the next fire clears anyway.
@@ -80,7 +82,9 @@ Synthesis and netlist
 
 rtl/synth.tcl reads the RTL with read_slang, maps the flip-flops with
 dfflibmap and the logic with an area-oriented ABC script against the typical
-Liberty (tt, 25 C, 1.80 V), and writes build/synth/search_logic.v. One
+Liberty (tt, 25 C, 1.80 V), and writes build/synth/search_logic.v. The
+script runs fraig and sweep passes ahead of the area mapping and keeps the
+clkinv cells out, because a clkinv_1 has three transistors and an inv_1 two. One
 sky130_fd_sc_hd__clkbuf_1 drives the flip-flop clocks, so the clk port loads
 the clock source with one cell input. Constants stay literals and
 tools/verilog_to_spice.py ties them to the rails.
@@ -89,21 +93,32 @@ The transistor netlist build/netlist/search_logic.spice is made by make. The
 generator writes the ports in the fixed order, connects VPWR and VPB to
 vstore and VGND and VNB to vss, adds a wire estimate of 1 fF for every cell
 pin on a net, and copies the kit's subcircuit of every cell used. The kit's
-cell netlists carry no junction areas, so drain junctions are missing from
-every logic simulation.
+cell netlists carry widths only, so the generator adds ad, as, pd and ps to
+every transistor from the layout rule that the kit's own device symbols use.
+A drain or source net that no other transistor of the same type in the cell
+touches is a diffusion end of 0.29 um by W (area 0.29 W, perimeter
+2 (W + 0.29)). A net that two or more transistors of the same type share
+counts half of that strip for each (area 0.145 W, perimeter W + 0.29).
+Devices that already carry junction areas keep them. The estimate is
+tested in tools/tests/test_verilog_to_spice.py.
 
 ==========================  =====
 Figure                      Value
 ==========================  =====
 flip-flops                  8
-cells                       89
-transistors                 640
+cells                       86
+transistors                 636
 ==========================  =====
 
 The first mapping with the default ABC script gave 91 cells and 803
 transistors. Writing every move as one adder and mapping for area brought it
 to 89 cells and 640 transistors, which matters because each transistor of the
-logic is evaluated at every time step of the whole-circuit runs.
+logic is evaluated at every time step of the whole-circuit runs. Stopping
+sample_now at the lock costs one gate (644 transistors with the earlier
+script). The fraig and sweep passes and the ban on clkinv bring it to 86
+cells and 636 transistors. Counts are of the MOS lines in
+build/netlist/search_logic.spice over all instances. The flip-flops carry 224
+of them, and a script that maps with ``map`` instead of ``amap`` gave 650.
 
 Checks
 ------
@@ -113,12 +128,14 @@ around a synthetic output curve with one peak, with behavioural samplers and
 a behavioural comparator in the testbench. Its 17 cases cover starts at b-1
 and b+1 for b of 0, 1, 8, 14 and 15, starts three codes away, a dead
 comparator, one missing done, locked holding for four more edges with fire
-quiet, a reset in the high phase, and no unknown output from power-up on.
+quiet and sample_now low in both clock phases, a reset in the high phase, and no unknown output from power-up on.
 ``tests/rtl/run.sh`` checks the RTL and ``tests/rtl/run.sh gates`` the
 synthesised netlist on the kit's Verilog cell models. Both end in
 "17 passed, 0 failed".
 
-The transistor check at tt is a plain ngspice deck that is not yet a project
+The transistor check at tt was run on the netlist of 640 transistors without
+junction areas, before sample_now stopped at the lock, and has not been
+repeated since. It is a plain ngspice deck that is not yet a project
 bench. It loads the kit's tt models, runs build/netlist/search_logic.spice at
 27 C with vstore from 1.8 V through 10 ohm, clk at 1 MHz with 5 ns edges
 through 100 ohm, code_init = 7 and rst_n through 1 kohm (rst_n released at

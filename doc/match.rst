@@ -15,13 +15,13 @@ capacitors are ideal.
      - Value
      - Place
    * - l1, l2
-     - 105.9 nH
+     - 85 nH
      - balun arms, source to rfp side and vss to rfn side
    * - c1, c2
-     - 0.3736 pF
+     - 0.4656 pF
      - balun arms, source to rfn side and vss to rfp side
    * - lsh
-     - 41.6 nH
+     - 37 nH
      - across the balanced side, before the bond wires
    * - lbp, lbn
      - 2 nH
@@ -33,21 +33,7 @@ capacitors are ideal.
 The values are fixed for every corner, power and pad value. ``cpad`` stays a parameter so that
 the model bench can run the pads at 0.8 pF to 1.2 pF.
 
-Choice of values
-----------------
-
-The balun arms keep the lattice condition (2 pi f)^2 L C = 1, so the two legs carry equal and
-opposite currents, and L and the shunt inductor were chosen together to give the largest
-differential voltage at rfp and rfn. The load was the chip at typical, code 8 and no RF,
-measured by a small-signal AC run of rectifier and cap_bank together at 800 MHz: 71 kohm in
-parallel with 368 fF across the legs. The search over L and the shunt inductor was a
-linear calculation of this network with the same losses. It predicts a differential peak of
-0.60 V at -15 dBm with that load. These two steps were run outside the project and are not
-committed.
-
-The shunt inductor resonates the pads (0.5 pF across the legs) and the chip, and its own
-loss (about 7.5 kohm across the legs) sets most of the voltage reached at -15 dBm.
-
+@@CHOICE@@
 Results
 -------
 

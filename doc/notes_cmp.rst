@@ -106,3 +106,78 @@ largest parts. A variant with a 3 x 3 um capacitor and a 560 um resistor drew
 the same power, so a current-starved delay and a smaller gate drive are the
 next steps. This is open. The figure comes from a scratch deck
 that splits the sampler and comparator supplies, run at tt.
+
+Reconnection droop through the rectifier's output resistance
+------------------------------------------------------------
+
+The decide bench drove vout through 20 kohm, where each sampler's
+reconnection dip recovers in a few tens of ns. It now drives vout through
+120 kohm, the output resistance of the rectifier at tt, -15 dBm and code 8
+(0.622 V into 100 kohm and 1.356 V, still rising, into 10 Mohm after 12 us
+in a scratch run of build/netlist/rectifier.spice and the bank), with the
+2 pF and the 100 kohm load. The time constant on vout is then about 135 ns
+with a hold capacitor attached. The jumps between the four levels are forced
+through a bench switch from 1.10 us to 1.18 us of each level, after the
+decision and before hold_best reconnects, because through 120 kohm alone a
+0.3 V jump is still settling when hold_best holds.
+
+hold_best reconnects at the half level 300 ns before it holds, and hold_now
+495 ns before it holds, so hold_best reads the dip less recovered. The
+offset referred to vout (the sum of the comparator inputs at +9 mV and
+-9 mV steps) is:
+
+.. list-table:: decide with vout through 120 kohm
+   :header-rows: 1
+
+   * - Level (V)
+     - tt (mV)
+     - ss_cold (mV)
+     - ff_hot (mV)
+   * - 0.2
+     - -6.1
+     - -5.3
+     - -4.5
+   * - 0.5
+     - 6.7
+     - 8.8
+     - 4.9
+   * - 0.8
+     - 10.0
+     - 12.9
+     - 7.7
+   * - 1.2
+     - 15.3
+     - 19.4
+     - 12.4
+
+The -9 mV step is decided wrong from 0.5 V or 0.8 V up at every corner, so
+decide_ns and offset_mean_mv print 1000. The decisions themselves take at
+most 8.9 ns at tt, 29.2 ns at ss_cold and 4.5 ns at ff_hot. Runs:
+``signoff sim signoff/coorec.toml decide --corner C --out
+build/signoff/bank.decide.C``.
+
+Two ways of reconnecting without the step were tried on a scratch copy of
+the sampler netlist at tt, and neither is in the schematic.
+
+1. The hold capacitor reconnects to vout right after the share instead of
+   when trk rises. A second res_high_po and MIM delay (0.35 x 240 um, 5 x 5 um)
+   behind the first ends the share, and the gate enable becomes
+   (trk and delayed trk) or not (twice delayed trk), so each sampler's dip
+   falls just after its own hold and both see the other's dip equally
+   recovered. Every decision at +9 mV and -9 mV was right, and the offsets
+   were 3.1, 1.4, -0.5 and -3.1 mV at 0.2, 0.5, 0.8 and 1.2 V. The bisection
+   still put the trip at +6.2 mV, because the share release and the gate's
+   reconnection at about 30 ns land within the comparator's decision.
+2. The same with a 1200 um resistor, so the reconnection comes after the
+   decision. The +9 mV step was decided wrong at 0.8 V and 1.2 V (offsets
+   2.6, 0, -2.7 and -6.5 mV). Here hold_now reconnects before the bench's
+   level switch at 1.1 us, which erases its dip before hold_best holds, so
+   this run measures the bench's level switch more than the sampler. The
+   longer delay would also add about 0.2 uW to each sampler.
+
+A fix must keep the reconnection out of the decision window at ss_cold
+(about 80 ns after the rising edge) within the power budget, and the bench
+must then apply its level jumps where they hide neither sampler's dip. In the
+search itself hold_best tracks from the comparator's ready to the falling
+edge (about 450 ns), not the bench's 300 ns, so the bench's timing of
+hold_best is also to be checked against the logic.

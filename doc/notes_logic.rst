@@ -39,3 +39,15 @@ started, so fire pulses high for about one gate delay. It only clears the
 comparator latch, which the next fire clears anyway, so the logic is left as
 it is. Both ``tests/rtl/run.sh`` and ``tests/rtl/run.sh gates`` now end in
 "17 passed, 0 failed".
+
+hold_now tracked vout after the lock
+------------------------------------
+
+sample_now was not (clk and started), so once the search held, hold_now kept
+tracking vout through every low phase of clk and drew its share of charge
+from vout and its gate drive from vstore for nothing. The RTL now also gates
+sample_now with locked. The Icarus self-check reads sample_now 100 ns after
+every clock edge while locked is high and fails on any high reading. Against
+the earlier RTL it fails 16 of its 17 cases (the power-up case has no lock).
+Both ``tests/rtl/run.sh`` and ``tests/rtl/run.sh gates`` end in
+"17 passed, 0 failed" with the change.

@@ -10,8 +10,9 @@ Rectifier
 ---------
 
 The rectifier is three stacked differential-drive stages (xschem/rectifier_stage.sch), with
-0.5 pF MIM storage on the two inner stage outputs (s1, s2) and the 2 pF MIM output capacitor
-on vout (xschem/rectifier.sch). The RF drives it, and vstore supplies the NMOS gate bias.
+0.5 pF MIM storage on the two inner stage outputs (s1, s2), the 2 pF MIM output capacitor on
+vout, a negative rail made from the RF (xschem/negative_rail.sch) and the NMOS reference
+(xschem/rectifier.sch). The RF drives it, and vstore supplies the gate bias references.
 
 .. list-table:: Rectifier ports
    :header-rows: 1
@@ -23,48 +24,85 @@ on vout (xschem/rectifier.sch). The RF drives it, and vstore supplies the NMOS g
    * - vout
      - rectified output
    * - vstore
-     - storage rail for the gate bias (about 170 nA at tt, 1.8 V)
+     - storage rail for the gate bias references
    * - vss
      - ground
 
 Each stage couples rfp onto node a and rfn onto node b through 200 fF MIM capacitors. The
 NMOS pair (M1, M2, 5 um) joins a and b to the stage input, and the PMOS pair (M3, M4, 5 um)
 joins them to the stage output. Each NMOS sits in a deep n-well pocket of its own with its
-p-well tied to its source and the deep n-well tied to vout. The pocket junctions are the kit's
-pw2dn and ps2dn parasitic diodes, sized from a 7 x 4 um p-well in a 10 x 7 um deep n-well
-(7.5 x 4 um in 10 x 8 um for M1, whose pocket also holds the bias replica).
-The PMOS n-well is tied to the stage output.
+p-well tied to its source and the deep n-well tied to vout. The PMOS n-well is tied to the
+stage output. Every gate has its own 60 fF MIM capacitor from the opposite RF leg and takes its
+DC level through 400 kohm res_high_po resistors:
 
-The gates are not driven from a and b. Every gate has its own 60 fF MIM capacitor from the
-opposite RF leg. The NMOS gates of a stage take their DC level through 400 kohm res_high_po
-resistors from a bias node nb, which sits one replica gate-source voltage above the stage
-input. The replica (M6, 0.42/0.15 um, diode connected, in the p-well pocket of M1) carries
-about 43 nA from a long PMOS mirror (M5, 0.42/20 um). One reference on vstore sets that
-current for all three stages: a diode-connected PMOS and NMOS (0.42/20 um each) in series
-make vbias. The replica has the length of the main devices, so nb follows the NMOS threshold
-over process and temperature. At tt nb is 0.567 V above the stage input.
+- The NMOS gates sit on nb, one replica Vgs above the stage input. The replica (M6,
+  0.42/0.15 um, diode connected, in the pocket of M1) is fed by a long PMOS mirror (M5, 1/20 um)
+  from the reference vbias.
+- The PMOS gates sit on pb, one replica Vsg below the stage output. The replica (M7,
+  0.42/0.15 um, diode connected) carries the current of two 2 Mohm res_high_po resistors in
+  series from pb down to the negative rail vneg.
 
-The PMOS gate DC cannot go below vss, so a gate resistor to vss or to a replica level below
-the stage output gives the lower stages almost no drive (see the design failures). The PMOS
-gates keep the cross-coupled clamp pair of attempt 2 instead, which sets the gate maximum at
-the reference rail vlo, so the gate swings over the full peak-to-peak leg amplitude below it:
+The NMOS reference is a diode-connected PMOS and NMOS (0.5/20 um each) from vstore, returned to
+vneg through M3 (0.42/2 um, own pocket), whose gate sits on the rail's replica level nr. With
+the RF absent vneg rises to the stage levels, M3 is off, nb falls to the stage input through
+the replica and pb rises to the stage output, so every gate returns to its own source.
 
-.. list-table:: PMOS clamp references
+The negative rail is two cross-coupled stages below vss (n1, then vneg), each with two NMOS
+(4 um, own pocket, deep n-well on vstore) and two PMOS (4 um), 100 fF coupling capacitors, 18 fF
+gate capacitors and 100 fF of MIM storage on n1 and vneg. The rail NMOS gates sit on nr, one
+40/0.15 um replica Vgs above vss, fed from vstore by a 0.5/20 um PMOS. The rail PMOS gates sit
+on vneg itself, so their drive grows as the rail falls.
+
+The pocket junctions are kept as their capacitance at the operating reverse bias, computed from
+the kit's model parameters with the corner multipliers of tt (see the design failures). The
+values stand in the schematics beside each capacitor with the area, perimeter and bias.
+
+.. list-table:: Pocket junction capacitances
    :header-rows: 1
 
-   * - Stage
-     - PMOS gate maximum (vlo)
-   * - x1 (vss to s1)
-     - vss
-   * - x2 (s1 to s2)
-     - vss
-   * - x3 (s2 to vout)
-     - s1
+   * - Junction
+     - Area, perimeter
+     - Reverse bias
+     - Capacitance
+   * - pw2dn, M1 and M6 (stage)
+     - 30 um2, 23 um
+     - 0.33 V
+     - 17 fF
+   * - pw2dn, M2 (stage)
+     - 28 um2, 22 um
+     - 0.33 V
+     - 16 fF
+   * - ps2dn, M1 (stage)
+     - 80 um2, 36 um
+     - 0.5 V
+     - 31 fF
+   * - ps2dn, M2 (stage)
+     - 70 um2, 34 um
+     - 0.5 V
+     - 29 fF
+   * - pw2dn, each rail NMOS
+     - 18 um2, 18 um
+     - 2.3 V
+     - 8 fF
+   * - ps2dn, four rail pockets
+     - 216 um2, 120 um
+     - 1.8 V
+     - 82 fF
+   * - pw2dn, reference M2 and M3
+     - 66 um2, 50 um and 10 um2, 13 um
+     - 1.8 V and 2.3 V
+     - 28 fF and 5 fF
+   * - ps2dn, reference M2 and M3
+     - 183 um2, 85 um
+     - 1.8 V
+     - 59 fF
 
-With the RF stopped the NMOS gates stay at their bias, one replica Vgs above the source, and
-the PMOS gates keep their restored level, so the stages conduct in reverse. A scratch deck at
-tt with vout held at 1.0 V, vstore at 1.8 V and the RF source off gave 618 nA into vout
-against the 120 nA budget. The leakage bench has not been run.
+The stage values take the middle stage at vout = 0.5 V (0.33 V across the p-well junction) for
+all three stages, because the stage schematic is shared. The kit's parameters are cj = 0.389
+fF/um2, mj = 0.340, pb = 0.588 V, cjsw = 0.374 fF/um, mjsw = 0.234, php = 0.535 V for pw2dn, and
+cj = 0.0785 fF/um2, mj = 0.49, pb = 0.535 V, cjsw = 0.817 fF/um, mjsw = 0.200, php = 0.535 V for
+ps2dn (sky130_fd_pr__model__parasitic__diode_ps2dn.model.spice), with the tt multipliers of
+corners/tt/nonfet.spice.
 
 The n-well of the PMOS to the substrate is not modelled as a junction, because the model set
 that signoff loads has no ps2nw parasitic diode. Its capacitance sits on the stage outputs,
@@ -326,8 +364,355 @@ deck was rewritten with ``make stress``, as the project now has them. Without th
 the harvest post stops with "device net pairs not measured by the deck". The leakage, search
 and bank benches were not run on attempt 3, nor ff_hot, -20 dBm or mismatch.
 
+Replica bias with the negative rail
+-----------------------------------
+
+The replica bias replaces the PMOS clamps of the earlier attempt 3 with a DC level one replica Vsg below
+each stage output, taken down to a negative rail made from the RF, and returns every gate to its
+source when the RF stops (see Rectifier). Its attempts are numbered afresh.
+
+All figures in this section come from scratch decks outside the project unless a bench is
+named. They place the rectifier netlist (build/netlist) and the cap_bank netlist of its
+committed schematic on the source of benches/match.spice at -15 dBm into 100 kohm or -5 dBm into 10 kohm, hold the bank at a fixed
+code through 1 kohm on its bits, feed vstore from vdd through 10 ohm with a zero-volt probe on
+the rectifier's vstore pin, start every node from 0 V (``tran ... uic``) and run plain ngspice
+with the model check on and the scratch headers of each corner. Levels are means over the
+last 100 ns. vmax_device is the largest voltage between any two nets that meet on a kit device
+of the rectifier, over the whole run, from the flattened netlist.
+
+Bank code
+~~~~~~~~~
+
+The rail adds about 0.27 pF of MIM coupling and gate capacitance to each leg, so the tank tuned
+at mid code for the first circuit now peaks at lower codes. A scan of the differential
+peak-to-peak voltage across the legs after 300 ns (scratch deck, attempt 1, -15 dBm) gave:
+
+.. list-table:: Differential peak-to-peak voltage (V) against bank code
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 2
+     - Code 3
+     - Code 4
+     - Code 5
+     - Code 6
+     - Code 8
+     - Code 15
+   * - tt
+     - 0.742
+     - 1.050
+     - 1.147
+     - 1.145
+     - 1.056
+     - 0.901
+     - 0.635
+     - 0.283
+   * - ss_cold
+     - 0.976
+     - 1.211
+     - 1.087
+     - 0.890
+     -
+     -
+     -
+     -
+   * - ff_hot
+     -
+     -
+     -
+     - 0.958
+     - 0.977
+     - 0.951
+     -
+     -
+
+The runs below use code 2 at ss_cold, 4 at tt and 5 at ff_hot.
+
+Rail
+~~~~
+
+benches/rail.sp starts the rectifier from 0 V with the bank at code 8 and prints vneg and
+vneg_us only when the mean over the last 100 ns lies within 1% of the mean 1 us earlier. Run in
+plain ngspice with the scratch headers and the committed bank netlist (20 us, about 80 s of CPU
+a run):
+
+.. list-table:: benches/rail.sp (attempt 3), -15 dBm, 100 kohm
+   :header-rows: 1
+
+   * - Corner, code
+     - vneg (V)
+     - vneg_us
+   * - ss_cold, 8
+     - not settled (+0.014 V at 20 us)
+     -
+   * - tt, 8
+     - not settled (-0.050 V at 20 us)
+     -
+   * - ff_hot, 8
+     - -0.272
+     - 0.21
+   * - ss_cold, 2 (copy of the deck)
+     - -0.224
+     - 2.00
+   * - tt, 4 (copy of the deck)
+     - -0.225
+     - 0.31
+   * - ff_hot, 5 (copy of the deck)
+     - -0.327
+     - 0.11
+
+The rail misses the -1.0 V row at every corner. At -5 dBm it reaches -0.44 V to -0.53 V with
+vstore at vdd and -1.01 V at tt with vstore at 0 V (table below). The design failures give the
+cause.
+
+Attempts
+~~~~~~~~
+
+.. list-table:: Replica bias attempts, -15 dBm into 100 kohm, from 0 V
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Corner, code, time
+     - vout (V)
+     - vneg (V)
+   * - 1
+     - rail NMOS gates on a 5/0.15 um replica, stage mirrors 0.5/20 um, NMOS reference
+       enabled by a 5/0.15 um device with its gate on vss
+     - ss_cold, 2, 10 us
+     - 0.0047
+     - -0.303
+   * - 1
+     - as above
+     - tt, 4, 10 us
+     - 0.0151
+     - -0.334
+   * - 1, reference forced on
+     - as above with the enable device shorted (not kept)
+     - tt, 4, 10 us
+     - 0.504
+     - -0.249
+   * - 2
+     - enable device 0.42/2 um with its gate on the rail replica level nr, stage mirrors
+       1/20 um, rail replica 10/0.15 um
+     - ss_cold, 2, 10 us
+     - 0.374
+     - -0.230
+   * - 2
+     - as above
+     - ss_cold, 2, 20 us
+     - 0.344
+     - -0.215
+   * - 2
+     - as above
+     - tt, 4, 20 us
+     - 0.529
+     - -0.211
+   * - 2
+     - as above
+     - ff_hot, 5, 15 us
+     - 0.584
+     - -0.292
+   * - 3
+     - rail replica 40/0.15 um, so the rail NMOS gates sit lower
+     - ss_cold, 2, 20 us
+     - 0.368
+     - -0.224
+   * - 3
+     - as above
+     - tt, 4, 20 us
+     - 0.561
+     - -0.226
+   * - 3
+     - as above
+     - ff_hot, 5, 15 us
+     - 0.605
+     - -0.327
+
+Attempt 3 is the design in the schematics. Its figures at each corner, from 0 V:
+
+.. list-table:: Attempt 3, stage voltages and figures
+   :header-rows: 1
+
+   * - Corner, code
+     - P, load
+     - s1 (V)
+     - s2 (V)
+     - vout (V)
+     - pce_pct
+     - vmax_device (V)
+     - 90% of vout (us)
+     - vstore current (nA)
+   * - ss_cold, 2
+     - -15 dBm, 100 kohm
+     - 0.027
+     - 0.110
+     - 0.368 (not settled)
+     - 4.29
+     - 0.986
+     - 7.5
+     - 138
+   * - tt, 4
+     - -15 dBm, 100 kohm
+     - 0.099
+     - 0.300
+     - 0.561
+     - 9.94
+     - 1.099
+     - 2.2
+     - 723
+   * - ff_hot, 5
+     - -15 dBm, 100 kohm
+     - 0.184
+     - 0.389
+     - 0.605
+     - 11.56
+     - 1.117
+     - 1.0
+     - 2135
+   * - ss_cold, 2
+     - -5 dBm, 10 kohm
+     - 0.127
+     - 0.347
+     - 0.604
+     - 11.53
+     - 1.326
+     - 1.5
+     - 442
+   * - tt, 4
+     - -5 dBm, 10 kohm
+     - 0.165
+     - 0.359
+     - 0.570
+     - 10.27
+     - 1.267
+     - 0.63
+     - 1412
+   * - ff_hot, 5
+     - -5 dBm, 10 kohm
+     - 0.183
+     - 0.377
+     - 0.578
+     - 10.57
+     - 1.229
+     - 0.41
+     - 2952
+   * - tt, 4, vstore at 0 V
+     - -5 dBm, 10 kohm
+     - 0.271
+     - 0.341
+     - 0.357
+     - 4.03
+     - 1.301
+     - 0.33
+     - 3
+
+The -15 dBm runs lasted 20 us (ss_cold, tt) and 15 us (ff_hot), the -5 dBm runs 8 us (ss_cold)
+and 6 us. In every run vout over the last 100 ns lies within 0.3% of its value 1 us earlier.
+The second approach started every rectifier node at 1.1 times the end state of the run from 0 V
+and ran 6 us. At tt it read 0.560 V against 0.561 V, so the tt level is settled at 0.560 V. At
+ss_cold it read 0.343 V against 0.368 V, both still falling slowly, so no settled level exists
+there and 0.343 V is the best figure. The second approach was not run at ff_hot or -5 dBm, so
+those levels are readings from 0 V alone. The largest device voltage is between vss and the
+NMOS gate of stage 3 at every corner, well inside 1.98 V (with vstore at 0 V, across a rail
+PMOS gate). The stage voltages show that the lower stages do little (s1 is 27 mV to 184 mV),
+because the PMOS gate levels pb of stages 1 and 2 sit near the rail at -0.14 V to -0.43 V rather
+than 0.85 V below their outputs.
+
+With the RF absent, vout held at 1.0 V and vstore at 1.98 V, the operating point at ff_hot
+(scratch deck of the rectifier alone, legs to vss through 1 ohm) gave 1.9 nA into the
+rectifier from vout, with vneg at 0.91 V, nb of stage 3 38 mV above its input and pb of stage 3
+87 mV below vout. The transient after the RF stops was not run, so the leakage row is judged
+here on the operating point alone. The settle_ns steps of the bank and the leakage bench were
+not run either.
+
+The rectifier draws 723 nA from vstore at tt and -15 dBm (1.3 uW at 1.8 V) against the 0.3 uW
+budget of the bias. The three 1/20 um stage mirrors and the two references carry it, and the
+current grows with the RF because the NMOS reference returns to vneg. The rail's own reference
+(M1 and M2 of negative_rail) is not switched, because the rail must start before anything else
+is biased, so it draws from vstore whenever vstore is up. With the RF absent the rectifier draws
+185 nA from vstore at tt and 496 nA at ff_hot (operating point, rectifier alone, vout into
+100 kohm), most of it in that reference, whose 0.5/20 um PMOS sees about 1.4 V because the
+40 um replica below it sits low. A longer or stacked PMOS there is the next step.
+
+With tests/faults/body_to_ground.patch applied to a copy of the project, the same deck at tt,
+code 4, -15 dBm gave vout = 0.576 V after 20 us against 0.561 V without it, so the fault does not
+lower the output of this design at tt and vout_m15 would not catch it there. The patch applies
+with ``patch -p1`` and ``make netlists`` runs in the copy.
+
+The plain ngspice runs raised no model check error at any corner. At ff_hot (and six times at
+ss_cold) BSIM4 warns of negative Eta0, Pdibl1 and Pdibl2 in some bins, which was not traced to
+the devices.
+
 Design failures
 ---------------
+
+**The rail does not reach -1.0 V from the RF at -15 dBm (replica bias, attempts 1 and 2).**
+Each leg swings about 0.28 V at the chip at the best code, and the PMOS that clamps each rail
+node to vss needs more than its 0.94 V threshold at ss_cold. Its gate can only be taken from the
+rail itself, so the drive starts below threshold and the loop settles where the PMOS current meets
+the reverse current of the NMOS. Scratch runs of the rail alone, with an ideal 0.28 V drive on each
+leg through 200 ohm at ss_cold, gave -0.50 V after 10 us with two stages and the NMOS gates at a
+fixed 0.3 V, -0.13 V to -0.23 V with that level at 0.5 V to 0.7 V after 3 us, -0.51 V with three
+stages and -0.67 V with three stages whose NMOS gate levels follow each stage input (ideal
+sources, 8 us). With every gate taken from the stage nodes and no vstore bias the rail stayed
+within 20 mV of zero. In the rectifier the rail settles at -0.22 V to -0.33 V at -15 dBm. Reaching
+-1.0 V would need four or more stages with NMOS gate levels that follow each stage input, which
+puts their replica current on the rail, or more swing on the legs. This is open.
+
+**The rail's capacitance detunes the match (replica bias).** The rail adds about 0.27 pF to each leg,
+and the best code moved from 8 to 2 at ss_cold, 3 or 4 at tt and 5 at ff_hot. At code 8 the
+differential peak at tt falls to 0.32 V and benches/rail.sp reads a rail within 50 mV of zero
+at ss_cold and tt. The
+match stays as chosen, so smaller rail coupling capacitors are the fix on this side, at the cost
+of rail current.
+
+**Replica current into the rail nodes (replica bias, first rail form).** With the rail NMOS gate
+levels made by replicas between the gate level and each rail node, the replica current flows
+into n1 and vneg. At tt (45 nA a replica) n1 went to +0.08 V after 12 us (scratch deck). The
+replica now returns to vss (M2 of negative_rail, 40/0.15 um) and its level nr serves both
+stages.
+
+**Reference enable never turned on (replica bias, attempt 1).** The NMOS reference was returned
+to vneg through an NMOS with its gate on vss, which conducts only once the rail is a threshold
+below vss. The rail reached -0.30 V, so the NMOS gates stayed at their sources and vout was 4.7 mV
+at ss_cold and 15 mV at tt after 10 us. With the enable shorted the same run at tt gave 0.504 V.
+The enable gate now sits on nr, one rail replica Vgs above vss, and the device is 0.42/2 um. With
+the rail at -0.2 V to -0.5 V nb of stage 1 reaches 0.56 V to 0.71 V, and with the RF absent the
+operating point at ff_hot leaves it 52 mV above vss.
+
+**NMOS bias starts slowly at ss_cold (replica bias).** At ss_cold the 0.5/20 um reference carries
+5.4 nA (operating point of the diode pair, scratch deck), which charges the 120 fF of gate
+capacitance on each nb in tens of microseconds. nb of stage 1 was 0.21 V after 10 us. Stage mirrors
+of 1/20 um brought it to 0.66 V and vout to 0.374 V in 10 us. The same mirrors at tt draw the
+723 nA that misses the power budget.
+
+**Output at ss_cold does not settle (replica bias, attempts 2 and 3).** From 0 V at code 2 the
+output of attempt 2 rose to 0.374 V at 10 us and fell to 0.344 V at 20 us and 0.342 V at 30 us.
+Attempt 3 read 0.368 V at 20 us from 0 V and 0.343 V after 6 us from 1.1 times that state, both
+still falling by about 1 mV a microsecond. The rail and the PMOS gate levels drift with the stage
+voltages, and the cause of the slow tail was not found.
+
+**Bank netlist revised during the runs.** cap_bank was being revised while these runs were made,
+and runs that picked up the netlist of its working copy read lower (0.470 V at tt against
+0.529 V for attempt 2, 0.235 V at ss_cold against 0.344 V). All figures above use the netlist of
+the committed bank schematic, and must be repeated on the revised bank.
+
+**Operating point with the references on and no RF.** With the NMOS reference always on and the
+RF absent, the replica currents flow into the stage inputs, which nothing else loads. The
+operating point then had s1 at 0.93 V and s2 at 0.63 V (scratch deck at ss_cold). This is one
+reason the reference is enabled by the rail, and why start-up is run from 0 V on every node.
+
+**Efficiency at -5 dBm below 15% (replica bias, attempt 3).** pce_pct is 10.3 to 11.5 at the three
+corners against 16.8 for attempt 3 at code 6. The PMOS of the lower stages get little drive from
+a rail at -0.4 V, and the codes were chosen at -15 dBm. A code scan at -5 dBm was not made.
+
+**Kit pocket diodes replaced by their capacitance.** The kit's level-3 diodes pw2dn and ps2dn
+draw current at one terminal in transient that does not leave the other, and the first circuit
+held twelve of them. The rectifier stage, the rail and the reference now carry capacitors of
+each junction's capacitance at its operating reverse bias (table under Rectifier). Their bias
+dependence and the junction leakage are not modelled.
 
 **PMOS gates biased from a replica give the lower stages no drive (attempt 3, first form).** The
 first form of attempt 3 tied each PMOS gate through res_high_po to a level one replica PMOS Vsg
@@ -453,3 +838,9 @@ vout cost 4.6 s for 500 ns on their own. The harvest bench took 259 s of CPU at 
 of 240 s a run. Attempt 3 took 488 s at tt and -15 dBm, 372 s at -5 dBm and 566 s at
 ss_cold and -15 dBm. Against attempt 2 each stage has two poly resistors and one MIM capacitor more and two pocket
 diodes less, and the reference adds two devices.
+
+With the replica bias and the rail, benches/rail.sp takes about 80 s for its 20 us at tt and
+ss_cold in plain ngspice. The scratch start-up runs of the rectifier and bank took 145 s for
+20 us at tt, 130 s at ss_cold and 96 s for 15 us at ff_hot, all rectifier nodes saved. The rail
+adds ten MOS, fourteen MIM capacitors and eight poly resistors, and each stage has one replica
+and four poly resistors more and two clamp devices and one MIM capacitor less than in attempt 3.

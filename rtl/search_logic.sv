@@ -82,7 +82,8 @@ module search_logic (
     end
 
     assign code        = started ? code_q : code_init;
-    assign sample_now  = !(clk && started);
+    // hold_now stops tracking at the lock, so it draws no charge while the code holds
+    assign sample_now  = !(clk && started) && !locked;
     assign fire        = clk && started && !locked;
     assign sample_best = !started || (!locked && rise && ready);
 

@@ -3,15 +3,22 @@
 + code0 code1 code2 code3 locked
 
 * rf core
-xrect rfp rfn vout vstore vss rectifier
-xbank rfp rfn code0 code1 code2 code3 vstore vss cap_bank
+xrect rfp rfn vout store_rect vss rectifier
+xbank rfp rfn code0 code1 code2 code3 store_bank vss cap_bank
 
 * search
-xhold_best vout sample_best best vstore vss sample_hold
-xhold_now vout sample_now now vstore vss sample_hold
-xcmp now best fire up done ready vstore vss comparator
+xhold_best vout sample_best best store_samplers vss sample_hold
+xhold_now vout sample_now now store_samplers vss sample_hold
+xcmp now best fire up done ready store_cmp vss comparator
 xlogic clk rst_n code_init0 code_init1 code_init2 code_init3 up done ready
-+ code0 code1 code2 code3 locked sample_best sample_now fire vstore vss search_logic
++ code0 code1 code2 code3 locked sample_best sample_now fire store_logic vss search_logic
+
+* zero-volt probes give each block's share of the storage rail current
+vshare_rect vstore store_rect 0
+vshare_bank vstore store_bank 0
+vshare_samplers vstore store_samplers 0
+vshare_cmp vstore store_cmp 0
+vshare_logic vstore store_logic 0
 
 * storage rail decoupling, 20 pF of MIM over the logic
 * the comparator's firing current and the rectifier's bias ripple would otherwise reach

@@ -27,6 +27,9 @@ SUPPLY = "vstore"
 GROUND = "vss"
 RAILS = {"VPWR": SUPPLY, "VPB": SUPPLY, "VGND": GROUND, "VNB": GROUND}
 
+# diffusion extension beyond the gate in the kit's cell layouts, in um
+DIFFUSION = 0.29
+
 # output pins of sky130_fd_sc_hd, which may be left open
 OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "HI", "LO", "COUT", "SUM", "GCLK"}
 
@@ -91,6 +94,56 @@ def read_cells(text):
     if not cells:
         raise NetlistError("cell library: no .subckt found")
     return cells
+
+
+def spice_number(text):
+    """Value of a SPICE number such as 420000u, 0.65 or 1e+06u."""
+    scales = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.lower())
+    if not match:
+        raise NetlistError(f"cell library: cannot read the number {text}")
+    return float(match[1]) * scales.get(match[2], 1.0)
+
+
+def add_junctions(body):
+    """Give every MOS of a cell ad, as, pd and ps, estimated from its width.
+
+    The kit's cell netlists carry widths only, and the kit scales every
+    length by 1u, so the estimate is written in um and um^2. A drain or source
+    net that no other device of the same type touches is a diffusion end of
+    DIFFUSION by W. One shared with another device counts half of that strip,
+    as in the kit's own symbols for a middle finger.
+    """
+    devices = []
+    for index, line in enumerate(body):
+        words = line.split()
+        if len(words) < 6 or not words[0].upper().startswith("X") or "fet" not in words[5]:
+            continue
+        values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        if "ad" in values or "as" in values:
+            continue
+        if "w" not in values:
+            raise NetlistError(f"cell library: {words[0]} has no width")
+        kind = "p" if "pfet" in words[5] else "n"
+        devices.append((index, kind, words[1], words[3], spice_number(values["w"])))
+
+    touches = {}
+    for _, kind, drain, source, _ in devices:
+        for net in (drain, source):
+            touches[(kind, net)] = touches.get((kind, net), 0) + 1
+
+    def junction(kind, net, width):
+        if touches[(kind, net)] > 1:
+            return DIFFUSION * width / 2, width + DIFFUSION
+        return DIFFUSION * width, 2 * (width + DIFFUSION)
+
+    lines = list(body)
+    for index, kind, drain, source, width in devices:
+        drain_area, drain_perimeter = junction(kind, drain, width)
+        source_area, source_perimeter = junction(kind, source, width)
+        lines[index] += (f" ad={drain_area:.5g} as={source_area:.5g}"
+                         f" pd={drain_perimeter:.5g} ps={source_perimeter:.5g}")
+    return lines
 
 
 def tokenize(text):
@@ -394,7 +447,7 @@ def convert(verilog_text, library_text):
     output += wires
     output += [f".ends {MODULE}", ""]
     for cell in sorted(kinds):
-        output += cells[cell][1]
+        output += add_junctions(cells[cell][1])
         output.append("")
     return "\n".join(output)
 

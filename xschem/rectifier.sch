@@ -4,44 +4,52 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} 40 -460 0 0 {name=p1 lab=rfp}
-C {iopin.sym} 40 -430 0 0 {name=p2 lab=rfn}
-C {iopin.sym} 40 -400 0 0 {name=p3 lab=vout}
-C {iopin.sym} 40 -370 0 0 {name=p4 lab=vstore}
-C {iopin.sym} 40 -340 0 0 {name=p5 lab=vss}
-C {xschem/rectifier_stage.sym} 300 400 0 0 {name=x1}
-C {lab_pin.sym} 220 370 0 0 {name=l1 sig_type=std_logic lab=rfp}
-C {lab_pin.sym} 220 390 0 0 {name=l2 sig_type=std_logic lab=rfn}
-C {lab_pin.sym} 300 470 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 300 330 0 0 {name=l4 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 380 360 0 0 {name=l5 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 380 380 0 0 {name=l6 sig_type=std_logic lab=vstore}
-C {lab_pin.sym} 380 400 0 0 {name=l7 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 380 420 0 0 {name=l8 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 380 440 0 0 {name=l9 sig_type=std_logic lab=vss}
-C {xschem/rectifier_stage.sym} 300 100 0 0 {name=x2}
-C {lab_pin.sym} 220 70 0 0 {name=l10 sig_type=std_logic lab=rfp}
-C {lab_pin.sym} 220 90 0 0 {name=l11 sig_type=std_logic lab=rfn}
-C {lab_pin.sym} 300 170 0 0 {name=l12 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 300 30 0 0 {name=l13 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 380 60 0 0 {name=l14 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 380 80 0 0 {name=l15 sig_type=std_logic lab=vstore}
-C {lab_pin.sym} 380 100 0 0 {name=l16 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 380 120 0 0 {name=l17 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 380 140 0 0 {name=l18 sig_type=std_logic lab=vss}
-C {xschem/rectifier_stage.sym} 300 -200 0 0 {name=x3}
-C {lab_pin.sym} 220 -230 0 0 {name=l19 sig_type=std_logic lab=rfp}
-C {lab_pin.sym} 220 -210 0 0 {name=l20 sig_type=std_logic lab=rfn}
-C {lab_pin.sym} 300 -130 0 0 {name=l21 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 300 -270 0 0 {name=l22 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 380 -240 0 0 {name=l23 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 380 -220 0 0 {name=l24 sig_type=std_logic lab=vstore}
-C {lab_pin.sym} 380 -200 0 0 {name=l25 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 380 -180 0 0 {name=l26 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 380 -160 0 0 {name=l27 sig_type=std_logic lab=vss}
-T {each stage takes its NMOS gate bias from a replica on its own input} 420 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 100 0 0 {name=M1
-W=0.42
+C {iopin.sym} 40 -700 0 0 {name=p1 lab=rfp}
+C {iopin.sym} 40 -670 0 0 {name=p2 lab=rfn}
+C {iopin.sym} 40 -640 0 0 {name=p3 lab=vout}
+C {iopin.sym} 40 -610 0 0 {name=p4 lab=vstore}
+C {iopin.sym} 40 -580 0 0 {name=p5 lab=vss}
+C {xschem/rectifier_stage.sym} 200 0 0 0 {name=x1}
+C {lab_pin.sym} 120 -30 0 0 {name=l1 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 120 -10 0 0 {name=l2 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} 200 70 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 200 -70 0 0 {name=l4 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 280 -40 0 0 {name=l5 sig_type=std_logic lab=vneg}
+C {lab_pin.sym} 280 -20 0 0 {name=l6 sig_type=std_logic lab=vstore}
+C {lab_pin.sym} 280 0 0 0 {name=l7 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 280 20 0 0 {name=l8 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 280 40 0 0 {name=l9 sig_type=std_logic lab=vss}
+C {xschem/rectifier_stage.sym} 600 0 0 0 {name=x2}
+C {lab_pin.sym} 520 -30 0 0 {name=l10 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 520 -10 0 0 {name=l11 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} 600 70 0 0 {name=l12 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 600 -70 0 0 {name=l13 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 680 -40 0 0 {name=l14 sig_type=std_logic lab=vneg}
+C {lab_pin.sym} 680 -20 0 0 {name=l15 sig_type=std_logic lab=vstore}
+C {lab_pin.sym} 680 0 0 0 {name=l16 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 680 20 0 0 {name=l17 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 680 40 0 0 {name=l18 sig_type=std_logic lab=vss}
+C {xschem/rectifier_stage.sym} 1000 0 0 0 {name=x3}
+C {lab_pin.sym} 920 -30 0 0 {name=l19 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 920 -10 0 0 {name=l20 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} 1000 70 0 0 {name=l21 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 1000 -70 0 0 {name=l22 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 1080 -40 0 0 {name=l23 sig_type=std_logic lab=vneg}
+C {lab_pin.sym} 1080 -20 0 0 {name=l24 sig_type=std_logic lab=vstore}
+C {lab_pin.sym} 1080 0 0 0 {name=l25 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 1080 20 0 0 {name=l26 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 1080 40 0 0 {name=l27 sig_type=std_logic lab=vss}
+C {xschem/negative_rail.sym} 1400 0 0 0 {name=xrail}
+C {lab_pin.sym} 1320 -30 0 0 {name=l28 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 1320 -10 0 0 {name=l29 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} 1480 -40 0 0 {name=l30 sig_type=std_logic lab=vneg}
+C {lab_pin.sym} 1480 -20 0 0 {name=l31 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 1480 0 0 0 {name=l32 sig_type=std_logic lab=vstore}
+C {lab_pin.sym} 1480 20 0 0 {name=l33 sig_type=std_logic lab=vss}
+T {pmos gate levels of the stages sit one replica below their outputs, down to this rail} 1460 -20 0 0 0.2 0.2 {}
+T {nmos reference, on only while the rail is below vss} 1800 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=M1
+W=0.5
 L=20
 nf=1
 mult=1
@@ -54,13 +62,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 70 0 0 {name=l28 sig_type=std_logic lab=vstore}
-C {lab_pin.sym} 1480 100 0 0 {name=l29 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 1520 130 0 0 {name=l30 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 1520 100 0 0 {name=l31 sig_type=std_logic lab=vstore}
-T {reference, sets the replica current with the stage mirrors} 1560 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=M2
-W=0.42
+C {lab_pin.sym} 2220 -30 0 0 {name=l34 sig_type=std_logic lab=vstore}
+C {lab_pin.sym} 2180 0 0 0 {name=l35 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 2220 30 0 0 {name=l36 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 2220 0 0 0 {name=l37 sig_type=std_logic lab=vstore}
+T {long for a few nA, 0.5 um since 0.42/20 has a bad bin at ss} 2260 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 0 0 0 {name=M2
+W=0.5
 L=20
 nf=1
 mult=1
@@ -73,68 +81,127 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 370 0 0 {name=l32 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 1480 400 0 0 {name=l33 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 1520 430 0 0 {name=l34 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1520 400 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {long diode under M1} 1560 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 400 0 0 {name=C1 model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 700 370 0 0 {name=l36 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 700 430 0 0 {name=l37 sig_type=std_logic lab=vss}
-T {0.5 pF keeps the 6 fC a cycle to 12 mV of ripple} 730 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 100 0 0 {name=C2 model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 700 70 0 0 {name=l38 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 700 130 0 0 {name=l39 sig_type=std_logic lab=vss}
-T {as C1} 730 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -200 0 0 {name=C3 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 700 -230 0 0 {name=l40 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 700 -170 0 0 {name=l41 sig_type=std_logic lab=vss}
-T {2 pF output capacitor} 730 -210 0 0 0.2 0.2 {}
-C {capa.sym} 1100 -300 0 0 {name=Cwire_rfp
+C {lab_pin.sym} 2620 -30 0 0 {name=l38 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 2580 0 0 0 {name=l39 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 2620 30 0 0 {name=l40 sig_type=std_logic lab=ven}
+C {lab_pin.sym} 2620 0 0 0 {name=l41 sig_type=std_logic lab=ven}
+T {as M1, own pocket since ven goes below vss} 2660 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 0 0 0 {name=M3
+W=0.42
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3020 -30 0 0 {name=l42 sig_type=std_logic lab=ven}
+C {lab_pin.sym} 2980 0 0 0 {name=l43 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 3020 30 0 0 {name=l44 sig_type=std_logic lab=vneg}
+C {lab_pin.sym} 3020 0 0 0 {name=l45 sig_type=std_logic lab=vneg}
+T {own pocket, gate on the rail replica level, long so it passes little of the reference current until the rail falls} 3060 -20 0 0 0.2 0.2 {}
+C {capa.sym} 200 200 0 0 {name=Cpw1
+m=1
+value=28f
+footprint=1206
+device="pw2dn at 1.8 V"}
+C {lab_pin.sym} 200 170 0 0 {name=l46 sig_type=std_logic lab=ven}
+C {lab_pin.sym} 200 230 0 0 {name=l47 sig_type=std_logic lab=vstore}
+T {pw2dn of M2, 66 um2, 50 um, at 1.8 V} 260 180 0 0 0.2 0.2 {}
+C {capa.sym} 600 200 0 0 {name=Cpw2
+m=1
+value=5f
+footprint=1206
+device="pw2dn at 2.3 V"}
+C {lab_pin.sym} 600 170 0 0 {name=l48 sig_type=std_logic lab=vneg}
+C {lab_pin.sym} 600 230 0 0 {name=l49 sig_type=std_logic lab=vstore}
+T {pw2dn of M3, 10 um2, 13 um, at 2.3 V} 660 180 0 0 0.2 0.2 {}
+C {capa.sym} 1000 200 0 0 {name=Cps1
+m=1
+value=59f
+footprint=1206
+device="ps2dn at 1.8 V"}
+C {lab_pin.sym} 1000 170 0 0 {name=l50 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000 230 0 0 {name=l51 sig_type=std_logic lab=vstore}
+T {ps2dn of M2 and M3, 183 um2, 85 um, at 1.8 V} 1060 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 200 0 0 {name=C1 model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 170 0 0 {name=l52 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 1400 230 0 0 {name=l53 sig_type=std_logic lab=vss}
+T {0.5 pF keeps the 6 fC a cycle to 12 mV of ripple} 1460 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 200 0 0 {name=C2 model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 170 0 0 {name=l54 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 1800 230 0 0 {name=l55 sig_type=std_logic lab=vss}
+T {as C1} 1860 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 200 0 0 {name=C3 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2200 170 0 0 {name=l56 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 2200 230 0 0 {name=l57 sig_type=std_logic lab=vss}
+T {2 pF output capacitor} 2260 180 0 0 0.2 0.2 {}
+C {capa.sym} 2600 200 0 0 {name=Cwire_rfp
 m=1
 value=10f
 footprint=1206
 device="wire estimate"}
-C {lab_pin.sym} 1100 -330 0 0 {name=l42 sig_type=std_logic lab=rfp}
-C {lab_pin.sym} 1100 -270 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {wire estimate} 1130 -310 0 0 0.2 0.2 {}
-C {capa.sym} 1100 -100 0 0 {name=Cwire_rfn
+C {lab_pin.sym} 2600 170 0 0 {name=l58 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 2600 230 0 0 {name=l59 sig_type=std_logic lab=vss}
+T {wire estimate} 2660 180 0 0 0.2 0.2 {}
+C {capa.sym} 3000 200 0 0 {name=Cwire_rfn
 m=1
 value=10f
 footprint=1206
 device="wire estimate"}
-C {lab_pin.sym} 1100 -130 0 0 {name=l44 sig_type=std_logic lab=rfn}
-C {lab_pin.sym} 1100 -70 0 0 {name=l45 sig_type=std_logic lab=vss}
-T {wire estimate} 1130 -110 0 0 0.2 0.2 {}
-C {capa.sym} 1100 100 0 0 {name=Cwire_s1
+C {lab_pin.sym} 3000 170 0 0 {name=l60 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} 3000 230 0 0 {name=l61 sig_type=std_logic lab=vss}
+T {wire estimate} 3060 180 0 0 0.2 0.2 {}
+C {capa.sym} 200 400 0 0 {name=Cwire_s1
 m=1
 value=3f
 footprint=1206
 device="wire estimate"}
-C {lab_pin.sym} 1100 70 0 0 {name=l46 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 1100 130 0 0 {name=l47 sig_type=std_logic lab=vss}
-T {wire estimate} 1130 90 0 0 0.2 0.2 {}
-C {capa.sym} 1100 300 0 0 {name=Cwire_s2
+C {lab_pin.sym} 200 370 0 0 {name=l62 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 200 430 0 0 {name=l63 sig_type=std_logic lab=vss}
+T {wire estimate} 260 380 0 0 0.2 0.2 {}
+C {capa.sym} 600 400 0 0 {name=Cwire_s2
 m=1
 value=3f
 footprint=1206
 device="wire estimate"}
-C {lab_pin.sym} 1100 270 0 0 {name=l48 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 1100 330 0 0 {name=l49 sig_type=std_logic lab=vss}
-T {wire estimate} 1130 290 0 0 0.2 0.2 {}
-C {capa.sym} 1100 500 0 0 {name=Cwire_vout
+C {lab_pin.sym} 600 370 0 0 {name=l64 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 600 430 0 0 {name=l65 sig_type=std_logic lab=vss}
+T {wire estimate} 660 380 0 0 0.2 0.2 {}
+C {capa.sym} 1000 400 0 0 {name=Cwire_vout
 m=1
 value=5f
 footprint=1206
 device="wire estimate"}
-C {lab_pin.sym} 1100 470 0 0 {name=l50 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 1100 530 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {wire estimate} 1130 490 0 0 0.2 0.2 {}
-C {capa.sym} 1100 700 0 0 {name=Cwire_vbias
+C {lab_pin.sym} 1000 370 0 0 {name=l66 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 1000 430 0 0 {name=l67 sig_type=std_logic lab=vss}
+T {wire estimate} 1060 380 0 0 0.2 0.2 {}
+C {capa.sym} 1400 400 0 0 {name=Cwire_vbias
 m=1
 value=3f
 footprint=1206
 device="wire estimate"}
-C {lab_pin.sym} 1100 670 0 0 {name=l52 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 1100 730 0 0 {name=l53 sig_type=std_logic lab=vss}
-T {wire estimate} 1130 690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1400 370 0 0 {name=l68 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 1400 430 0 0 {name=l69 sig_type=std_logic lab=vss}
+T {wire estimate} 1460 380 0 0 0.2 0.2 {}
+C {capa.sym} 1800 400 0 0 {name=Cwire_vneg
+m=1
+value=3f
+footprint=1206
+device="wire estimate"}
+C {lab_pin.sym} 1800 370 0 0 {name=l70 sig_type=std_logic lab=vneg}
+C {lab_pin.sym} 1800 430 0 0 {name=l71 sig_type=std_logic lab=vss}
+T {wire estimate} 1860 380 0 0 0.2 0.2 {}
+C {capa.sym} 2200 400 0 0 {name=Cwire_ven
+m=1
+value=2f
+footprint=1206
+device="wire estimate"}
+C {lab_pin.sym} 2200 370 0 0 {name=l72 sig_type=std_logic lab=ven}
+C {lab_pin.sym} 2200 430 0 0 {name=l73 sig_type=std_logic lab=vss}
+T {wire estimate} 2260 380 0 0 0.2 0.2 {}

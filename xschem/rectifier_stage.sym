@@ -24,7 +24,7 @@ B 5 -82.5 -32.5 -77.5 -27.5 {name=rfp dir=inout}
 B 5 -82.5 -12.5 -77.5 -7.5 {name=rfn dir=inout}
 B 5 -2.5 67.5 2.5 72.5 {name=vin dir=inout}
 B 5 -2.5 -72.5 2.5 -67.5 {name=vout dir=inout}
-B 5 77.5 -42.5 82.5 -37.5 {name=vlo dir=inout}
+B 5 77.5 -42.5 82.5 -37.5 {name=vneg dir=inout}
 B 5 77.5 -22.5 82.5 -17.5 {name=vstore dir=inout}
 B 5 77.5 -2.5 82.5 2.5 {name=vbias dir=inout}
 B 5 77.5 17.5 82.5 22.5 {name=vdn dir=inout}
@@ -35,7 +35,7 @@ T {rfp} -55 -35 0 0 0.15 0.15 {}
 T {rfn} -55 -15 0 0 0.15 0.15 {}
 T {vin} 5 45 0 0 0.15 0.15 {}
 T {vout} 5 -55 0 0 0.15 0.15 {}
-T {vlo} 20 -45 0 0 0.15 0.15 {}
+T {vneg} 20 -45 0 0 0.15 0.15 {}
 T {vstore} 20 -25 0 0 0.15 0.15 {}
 T {vbias} 20 -5 0 0 0.15 0.15 {}
 T {vdn} 20 15 0 0 0.15 0.15 {}

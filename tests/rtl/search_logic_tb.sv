@@ -54,6 +54,12 @@ module search_logic_tb;
     integer fire_serial = 0;
     integer fire_due = 0;
 
+    // hold_now must stay in hold from the lock on
+    integer tracked_locked = 0;
+
+    always @(clk) #100 if (locked === 1'b1 && sample_now !== 1'b0)
+        tracked_locked = tracked_locked + 1;
+
     assign ready = fire && fired;
 
     always @(posedge fire) begin
@@ -124,6 +130,7 @@ module search_logic_tb;
         #200 rst_n = 1'b1;
         fire_count = 0;
         fire_locked = 0;
+        tracked_locked = 0;
 
         for (int edge_index = 1; edge_index <= edges + 4; edge_index++) begin
             @(negedge clk);
@@ -144,6 +151,10 @@ module search_logic_tb;
         end
         if (fire_locked != 0) begin
             $display("  fire rose %0d times while locked", fire_locked);
+            errors = errors + 1;
+        end
+        if (tracked_locked != 0) begin
+            $display("  sample_now high at %0d clock phases while locked", tracked_locked);
             errors = errors + 1;
         end
 

@@ -218,3 +218,67 @@ def test_split_bus_ports(tmp_path, capsys):
     assert status == 0, err
     assert PORTS in out.splitlines()
     assert "Xn2 code0 code_init3 vss vss vstore vstore state_2 sky130_fd_sc_hd__nand2_1" in cell_lines(out)
+
+
+def cell_body(text, cell):
+    start = text.index(f".subckt {cell} ")
+    return text[start:text.index(".ends", start)].splitlines()[1:]
+
+
+def junctions(line):
+    values = dict(word.split("=") for word in line.split() if "=" in word)
+    return [float(values[name]) for name in ("ad", "as", "pd", "ps")]
+
+
+def test_junction_ends_of_a_lone_device(tmp_path, capsys):
+    status, out, _ = run(tmp_path, capsys, netlist())
+    assert status == 0
+    nfet, pfet = cell_body(out, "sky130_fd_sc_hd__inv_1")
+    # 0.65 um: 0.29 um of diffusion beyond the gate at each end
+    assert junctions(nfet) == pytest.approx([0.1885, 0.1885, 1.88, 1.88])
+    assert junctions(pfet) == pytest.approx([0.29, 0.29, 2.58, 2.58])
+
+
+def test_shared_diffusion_is_halved(tmp_path, capsys):
+    library = LIBRARY.replace(
+        "X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n.ends",
+        "X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n"
+        "X1 VGND B middle VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
+        "X2 middle A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n.ends",
+    )
+    status, out, err = run(tmp_path, capsys, netlist(), library)
+    assert status == 0, err
+    _, lower, upper = cell_body(out, "sky130_fd_sc_hd__nand2_1")
+    # the pfet's Y is not shared with the nfets, only middle is
+    assert junctions(lower) == pytest.approx([0.1885, 0.09425, 1.88, 0.94])
+    assert junctions(upper) == pytest.approx([0.09425, 0.1885, 0.94, 1.88])
+
+
+def test_given_junctions_are_kept(tmp_path, capsys):
+    library = LIBRARY.replace(
+        "X0 X A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u",
+        "X0 X A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u ad=0.5 as=0.5 pd=3 ps=3",
+    )
+    body = BODY.replace("sky130_fd_sc_hd__nand2_1 _2_", "sky130_fd_sc_hd__xor2_1 _2_")
+    body = body.replace(".Y(\\state[2] )", ".X(\\state[2] )")
+    status, out, err = run(tmp_path, capsys, netlist(body), library)
+    assert status == 0, err
+    (line,) = cell_body(out, "sky130_fd_sc_hd__xor2_1")
+    assert line.count("ad=") == 1
+    assert junctions(line) == [0.5, 0.5, 3, 3]
+
+
+def test_every_kit_device_gets_junctions(tmp_path, capsys):
+    status, out, _ = run(tmp_path, capsys, netlist())
+    assert status == 0
+    cells = out.split(".ends search_logic")[1]
+    devices = [line for line in cells.splitlines() if line.startswith("X")]
+    assert devices and all(len(junctions(line)) == 4 for line in devices)
+
+
+def test_width_without_number_fails_cleanly(tmp_path, capsys):
+    library = LIBRARY.replace("w=650000u", "w=wide")
+    status, out, err = run(tmp_path, capsys, netlist(), library)
+    assert status == 1
+    assert out == ""
+    assert "number" in err

@@ -1,0 +1,493 @@
+"""Harvest bench: settled output of the best bank code and its neighbours."""
+
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from harvest_post import (available_power, device_pairs, largest_stress, read_stress,  # noqa: E402
+                          stress_commands)
+from measure import (MeasureError, check_supply, end_level, final_estimate, read_table,  # noqa: E402
+                     rise_time, settle_time, settled_level, settled_levels, window_mean)
+from staircase import (Staircase, from_deck, stage_nodes, staircase_parameters,  # noqa: E402
+                       staircase_sources, subcircuits)
+
+ROOT = Path(__file__).resolve().parents[1]
+
+FREQUENCY = 800e6
+CYCLE = 1 / FREQUENCY
+STEP = 50e-12
+
+# staircase steps and every run end on whole rf cycles, so every mean is over whole cycles
+STAIRCASE = Staircase(start=800 * CYCLE, hold=160 * CYCLE, window=32 * CYCLE)
+STARTUP_CODE = 8
+
+# every run from a given state holds vout there while the match network rings up, because
+# its inductors start with no current and vout would otherwise droop by about 10%
+HOLD = 64 * CYCLE
+
+# approaches
+SCALES = (0.95, 1.05)
+APPROACH = 480 * CYCLE
+ROUNDS = 8
+REACH = (0.8, 1.25)
+NEAR = (0.98, 1.02)
+SHIFTS = 2
+AVERAGE = 16
+TOLERANCE = 0.01
+
+# start-up and code steps, at -15 dBm only
+TIMED_DBM = -15
+STARTUP_FRACTION = 0.9
+STARTUP_LIMIT = 16000 * CYCLE
+STEP_AT = 128 * CYCLE
+STEP_RUN = 640 * CYCLE
+BAND = 2e-3
+
+BENCH_NETS = {
+    "rectifier": {"rfp": "rect_p", "rfn": "rect_n", "vout": "vout", "vstore": "vstore", "vss": "0"},
+    "cap_bank": {"rfp": "rfp", "rfn": "rfn", "b0": "b0", "b1": "b1", "b2": "b2", "b3": "b3",
+                 "vstore": "vstore", "vss": "0"},
+}
+PREFIXES = {"rectifier": "xrect", "cap_bank": "xbank"}
+
+
+def run_deck(text, name, folder, stops=False):
+    """Run one deck in folder with ngspice; a run that reports an error fails."""
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    with log.open("w") as output:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT)
+    log_text = log.read_text(errors="replace")
+    failed = []
+    for line in log_text.splitlines():
+        lower = line.lower().strip()
+        if (lower.startswith(("error", "fatal")) or "timestep too small" in lower
+                or "aborted" in lower or (not stops and "simulation interrupted" in lower)):
+            failed.append(line)
+    if result.returncode != 0 or failed:
+        tail = "\n".join(log_text.splitlines()[-20:])
+        raise MeasureError(f"ngspice failed on {deck.name} (exit {result.returncode}):\n{tail}")
+    return log_text
+
+
+def port_nets(netlist_text, cell):
+    circuits = subcircuits(netlist_text)
+    if cell not in circuits:
+        raise MeasureError(f"no subcircuit {cell} in the netlist")
+    ports = circuits[cell][0]
+    unknown = [port for port in ports if port not in BENCH_NETS[cell]]
+    if unknown:
+        raise MeasureError(f"{cell} has ports the bench does not drive: {' '.join(unknown)}")
+    return {port: BENCH_NETS[cell][port] for port in ports}
+
+
+def read_state(path, nodes):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    state = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            state[fields[0]] = float(fields[1])
+        except (IndexError, ValueError):
+            raise MeasureError(f"{path}:{number}: expected 'node value': {line.strip()!r}")
+    missing = [node for node in nodes if node not in state]
+    if missing:
+        raise MeasureError(f"{path}: no end value of {', '.join(missing[:5])}")
+    return state
+
+
+def read_measures(log_text, prefix):
+    """Values of the .meas results whose names start with prefix, from an ngspice log."""
+    pattern = re.compile(rf"^\s*({prefix}\w*)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
+    return {name.lower(): float(value) for name, value in pattern.findall(log_text)}
+
+
+@dataclass
+class Run:
+    start: float
+    level: float
+    state: dict
+    table: dict
+
+    def estimate(self):
+        return final_estimate(self.table["t"], self.table["vout"], CYCLE, AVERAGE, HOLD)
+
+
+@dataclass
+class Level:
+    code: int
+    level: float
+    low: float
+    high: float
+    state: dict
+    run: Run
+
+
+@dataclass
+class Settled:
+    best: int
+    levels: dict
+    states: dict
+    codes: list
+    details: dict = field(default_factory=dict)
+    ranking: list = field(default_factory=list)
+    bench: object = None
+
+
+class Bench:
+    def __init__(self, folder, header, netlist, prf_dbm, rload, vdd):
+        self.folder = Path(folder)
+        self.header = header
+        self.netlist = netlist
+        self.prf_dbm = prf_dbm
+        self.rload = rload
+        self.vdd = vdd
+        text = Path(netlist).read_text()
+        self.nets = {cell: port_nets(text, cell) for cell in BENCH_NETS}
+        self.rectifier_nodes = stage_nodes(text, "rectifier", "xrect")
+        self.nodes = self.rectifier_nodes + stage_nodes(text, "cap_bank", "xbank") + ["vout"]
+        self.pairs = set()
+        for cell, prefix in PREFIXES.items():
+            self.pairs |= device_pairs(text, cell, prefix, self.nets[cell])
+        self.stress = {}
+        self.count = 0
+
+    # deck pieces
+
+    def circuit(self, title):
+        instances = "".join(f"{prefix} {' '.join(self.nets[cell].values())} {cell}\n"
+                            for cell, prefix in PREFIXES.items())
+        return (f"* {title}\n.include {self.header}\n.include {self.netlist}\n"
+                f".include {ROOT / 'benches' / 'match.spice'}\n"
+                f".param vdd={self.vdd:g}\n"
+                f"xsource rfp rfn 0 rf_source prf_dbm={self.prf_dbm:g}\n"
+                "vprobe_p rfp rect_p 0\nvprobe_n rfn rect_n 0\n"
+                + instances
+                + f"rload vout 0 {self.rload:g}\n"
+                "xhold_best vout trk vbest vstore 0 sample_hold\n"
+                "xhold_now vout trk vnow vstore 0 sample_hold\n"
+                "xcmp vnow vbest clk up done ready vstore 0 comparator\n"
+                "rtrk vstore trk 1k\nrclk clk 0 100\n"
+                "vsupply supply 0 {vdd}\nrsupply supply vstore 10\n"
+                "* the kit poly resistor models need many more newton steps at the default gmin\n"
+                ".option gmin=1e-15\n")
+
+    @staticmethod
+    def code_sources(code):
+        return "".join(f"vbit{bit} bit{bit} 0 {'{vdd}' if code >> bit & 1 else 0}\n"
+                       f"rbit{bit} bit{bit} b{bit} 1k\n" for bit in range(4))
+
+    @staticmethod
+    def step_sources(first, second, when, edge=5e-9):
+        lines = []
+        for bit in range(4):
+            before = "{vdd}" if first >> bit & 1 else "0"
+            after = "{vdd}" if second >> bit & 1 else "0"
+            lines.append(f"vbit{bit} bit{bit} 0 pwl(0 {before} {when:.9g} {before} "
+                         f"{when + edge:.9g} {after})\nrbit{bit} bit{bit} b{bit} 1k\n")
+        return "".join(lines)
+
+    @staticmethod
+    def hold(level):
+        return (".model hold_switch sw vt=0.5 vh=0.1 ron=100 roff=1e15\n"
+                f"vhold_level hold_level 0 {level:.6g}\n"
+                f"vhold_gate hold_gate 0 pwl(0 1 {HOLD:.9g} 1 {HOLD + 1e-9:.9g} 0)\n"
+                "shold vout hold_level hold_gate 0 hold_switch\n")
+
+    def end_state(self, name, length):
+        """Control lines that write each node's mean over the last rf cycle to name.state."""
+        lines = [f'echo "" > {name}.state']
+        for node in self.nodes:
+            lines.append(f"meas tran endv avg v({node}) from={length - CYCLE:.9g} to={length:.9g}")
+            lines.append(f'echo "{node} $&endv" >> {name}.state')
+        return "\n".join(lines) + "\n"
+
+    def initial(self, state):
+        return "".join(f".ic v({node})={state[node]:.6g}\n" for node in self.nodes if node in state)
+
+    def scaled(self, state, factor):
+        """The rectifier's nodes and vout scaled, the bank's as they were.
+
+        The bank's nodes follow its bits and vstore, not the rf level: scaled, they pull vstore
+        off vdd at the start of the run.
+        """
+        keep = set(self.rectifier_nodes) | {"vout"}
+        return {node: value * factor if node in keep else value for node, value in state.items()}
+
+    def next_name(self, label):
+        self.count += 1
+        return f"h{self.count:02d}_{label}"
+
+    # runs
+
+    def staircase_deck(self, name, staircase=STAIRCASE):
+        saves = " ".join(f"v({node})" for node in self.nodes) + " v(vstore)"
+        # each state is the mean over the last rf cycle of the step, so the coupling capacitors
+        # keep their dc charge when a run starts from it with the source at zero
+        measures = "".join(f".meas tran st{code}_{index} avg v({node}) from={{start+{code + 1}*hold-cycle}} "
+                           f"to={{start+{code + 1}*hold}}\n"
+                           for code in range(16) for index, node in enumerate(self.nodes))
+        return (self.circuit("harvest staircase: start-up code, then codes 0 to 15")
+                + staircase_parameters(staircase)
+                + f".param cycle={CYCLE:.9g}\n"
+                + staircase_sources(STARTUP_CODE)
+                + measures
+                + ".control\nset num_threads=1\n"
+                + f"save {saves}\n"
+                + f"tran {STEP:g} {staircase.stop + staircase.edge:.9g} 0 {STEP:g}\n"
+                + f"wrdata {name}.txt v(vout) v(vstore)\n.endc\n.end\n")
+
+    def staircase(self):
+        """Staircase levels and the state at the end of each code's step."""
+        name = self.next_name("staircase")
+        deck = self.staircase_deck(name)
+        log = run_deck(deck, name, self.folder)
+        timing = from_deck((self.folder / f"{name}.sp").read_text())
+        table = read_table(self.folder / f"{name}.txt", ["vout", "vstore"])
+        check_supply(table["t"], table["vstore"], self.vdd)
+        levels = settled_levels(table["t"], table["vout"], timing.ends(), timing.window)
+        values = read_measures(log, "st")
+        states = []
+        for code in range(16):
+            keys = [f"st{code}_{index}" for index in range(len(self.nodes))]
+            missing = [key for key in keys if key not in values]
+            if missing:
+                raise MeasureError(f"{name}: staircase state {missing[0]} not measured")
+            states.append({node: values[key] for node, key in zip(self.nodes, keys)})
+        return levels, states
+
+    def fixed(self, code, state, label, length=APPROACH):
+        """One run at a fixed code from state; level over its last cycles and its end state."""
+        name = self.next_name(label)
+        saves = sorted({node for pair in self.pairs for node in pair if node != "0"}
+                       | set(self.nodes) | {"vout", "vstore", "rfp", "rfn"})
+        deck = (self.circuit(f"harvest: code {code} from a given state")
+                + self.code_sources(code)
+                + self.hold(state["vout"])
+                + self.initial(state)
+                + ".control\nset num_threads=1\n"
+                + f"save {' '.join(f'v({node})' for node in saves)} i(vprobe_p) i(vprobe_n)\n"
+                + f"tran {STEP:g} {length:.9g} 0 {STEP:g}\n"
+                + "let vdiff = v(rfp) - v(rfn)\n"
+                + "let prect = v(rfp) * i(vprobe_p) + v(rfn) * i(vprobe_n)\n"
+                + f"wrdata {name}.txt v(vout) v(vstore) vdiff prect\n"
+                + stress_commands(self.pairs, f"{name}.stress")
+                + self.end_state(name, length)
+                + ".endc\n.end\n")
+        run_deck(deck, name, self.folder)
+        table = read_table(self.folder / f"{name}.txt", ["vout", "vstore", "vdiff", "prect"])
+        check_supply(table["t"], table["vstore"], self.vdd)
+        for pair, value in read_stress(self.folder / f"{name}.stress").items():
+            self.stress[pair] = max(value, self.stress.get(pair, value))
+        level = end_level(table["t"], table["vout"], CYCLE, AVERAGE)
+        return Run(state["vout"], level, read_state(self.folder / f"{name}.state", self.nodes), table)
+
+    def settle(self, code, state):
+        """Level of one code, approached from below and above until both agree."""
+        states = {side: self.scaled(state, factor) for side, factor in zip(("below", "above"), SCALES)}
+        reason = ""
+        for round_ in range(ROUNDS):
+            runs = {side: self.fixed(code, states[side], f"code{code}_{side}{round_}") for side in states}
+            below, above = runs["below"], runs["above"]
+            level, reason = settled_level((below.start, below.level), (above.start, above.level),
+                                          TOLERANCE)
+            print(f"code {code} round {round_ + 1}: below {below.start:.4f} -> {below.level:.4f} V, "
+                  f"above {above.start:.4f} -> {above.level:.4f} V", file=sys.stderr)
+            if level is not None:
+                lower = min(below, above, key=lambda run: run.level)
+                return Level(code, level, level, max(below.level, above.level), lower.state, lower)
+
+            # each continues from its end; one that moved the wrong way starts further out, and one
+            # still far from the final value that the trajectories point to jumps near it
+            estimates = [estimate for run, sign in ((below, 1), (above, -1))
+                         for estimate in [run.estimate()]
+                         if estimate is not None and sign * (run.level - run.start) > 0
+                         and sign * (estimate - run.level) > 0]
+            target = sum(estimates) / len(estimates) if estimates else None
+            states = {}
+            for side, run, factor, near, sign in (("below", below, SCALES[0], NEAR[0], 1),
+                                                  ("above", above, SCALES[1], NEAR[1], -1)):
+                if sign * (run.level - run.start) < -TOLERANCE / 10 * run.start:
+                    states[side] = self.scaled(run.state, factor)
+                elif target is not None and sign * (factor * target - run.level) > 0:
+                    reach = min(max(near * target / run.level, REACH[0]), REACH[1])
+                    states[side] = self.scaled(run.state, reach)
+                else:
+                    states[side] = run.state
+        raise MeasureError(f"code {code} not settled after {ROUNDS} runs from each side: {reason}")
+
+    def startup(self, code, level):
+        """Time from 0 V on every node to the fraction of the settled level, or None."""
+        name = self.next_name(f"startup{code}")
+        target = STARTUP_FRACTION * level
+        # the bank's nodes start from its operating point, because at 0 V its drivers pull vstore
+        # off vdd; the run stops a little past the target so the cycle mean has crossed it too
+        zero = {node: 0.0 for node in self.rectifier_nodes + ["vout"]}
+        deck = (self.circuit(f"harvest start-up: code {code} from 0 V")
+                + self.code_sources(code)
+                + self.initial(zero)
+                + ".control\nset num_threads=1\nsave v(vout) v(vstore)\n"
+                + f"stop when v(vout) > {target + 0.02 * level:.6g}\n"
+                + f"tran {STEP:g} {STARTUP_LIMIT:.9g} 0 {STEP:g}\n"
+                + f"wrdata {name}.txt v(vout) v(vstore)\n.endc\n.end\n")
+        run_deck(deck, name, self.folder, stops=True)
+        table = read_table(self.folder / f"{name}.txt", ["vout", "vstore"])
+        check_supply(table["t"], table["vstore"], self.vdd)
+        return rise_time(table["t"], table["vout"], CYCLE, target)
+
+    def step(self, first, second, state, target):
+        """Time after a step from code first to second until vout stays near target, or None."""
+        name = self.next_name(f"step{first}to{second}")
+        deck = (self.circuit(f"harvest: code {first} stepped to {second}")
+                + self.step_sources(first, second, STEP_AT)
+                + self.hold(state["vout"])
+                + self.initial(state)
+                + ".control\nset num_threads=1\nsave v(vout) v(vstore)\n"
+                + f"tran {STEP:g} {STEP_RUN:.9g} 0 {STEP:g}\n"
+                + f"wrdata {name}.txt v(vout) v(vstore)\n.endc\n.end\n")
+        run_deck(deck, name, self.folder)
+        table = read_table(self.folder / f"{name}.txt", ["vout", "vstore"])
+        check_supply(table["t"], table["vstore"], self.vdd)
+        return settle_time(table["t"], table["vout"], CYCLE, STEP_AT, target.low, target.high, BAND)
+
+
+def neighbourhood(code):
+    return [neighbour for neighbour in (code - 1, code, code + 1) if 0 <= neighbour <= 15]
+
+
+def offset_code(best, offset):
+    """best + offset, or best - offset where that leaves the range, as the search starts."""
+    code = best + offset
+    return code if 0 <= code <= 15 else best - offset
+
+
+def settle_codes(bench, extra=()):
+    levels, states = bench.staircase()
+    print("staircase vout by code: " + " ".join(f"{level:.4f}" for level in levels), file=sys.stderr)
+    best = int(np.argmax(levels))
+    details = {}
+    for _ in range(SHIFTS + 1):
+        for code in neighbourhood(best):
+            if code not in details:
+                details[code] = bench.settle(code, states[code])
+        top = max(neighbourhood(best), key=lambda code: (details[code].level, code == best))
+        if top == best:
+            break
+        print(f"settled code {top} is above code {best}, so the neighbourhood moves", file=sys.stderr)
+        best = top
+    else:
+        raise MeasureError(f"the best settled code still moved after {SHIFTS} shifts")
+    for offset in extra:
+        code = offset_code(best, offset)
+        if code not in details:
+            details[code] = bench.settle(code, states[code])
+    return best, details, levels
+
+
+def settle_best(folder, header, netlist, prf_dbm, rload, vdd, extra=()):
+    """Best code from settled levels, with the level and end state of each settled code.
+
+    states[code] maps every rectifier node (by its name under xrect.) and vout to its voltage at
+    the end of the run whose level is reported.
+    """
+    bench = Bench(folder, header, netlist, prf_dbm, rload, vdd)
+    best, details, ranking = settle_codes(bench, extra)
+    keep = bench.rectifier_nodes + ["vout"]
+    return Settled(best=best,
+                   levels={code: detail.level for code, detail in details.items()},
+                   states={code: {node: detail.state[node] for node in keep}
+                           for code, detail in details.items()},
+                   codes=neighbourhood(best), details=details, ranking=ranking, bench=bench)
+
+
+def harvest_figures(settled, bench):
+    """Figures of the settled codes."""
+    codes = settled.codes
+    lowest = min(settled.levels[code] for code in codes)
+    run = settled.details[settled.best].run
+    t = run.table["t"]
+    start = t[-1] - AVERAGE * CYCLE
+    inside = t >= start
+    return {
+        "vout": lowest,
+        "pce_pct": 100 * max(lowest, 0.0) ** 2 / bench.rload / available_power(bench.prf_dbm),
+        "best_code": settled.best,
+        "vmax_device": largest_stress(bench.stress, bench.pairs),
+        "vdiff_peak": float(np.max(np.abs(run.table["vdiff"][inside]))),
+        "prect_uw": 1e6 * window_mean(t, run.table["prect"], start, t[-1]),
+    }
+
+
+def timed_figures(settled, bench):
+    """startup_us and settle_ns, each None where the run ended before the event."""
+    best = settled.best
+    neighbour = best - 1 if best > 0 else best + 1
+    figures = {}
+    startup = bench.startup(best, settled.levels[best])
+    figures["startup_us"] = None if startup is None else startup * 1e6
+    toward = bench.step(neighbour, best, settled.details[neighbour].state, settled.details[best])
+    away = bench.step(best, neighbour, settled.details[best].state, settled.details[neighbour])
+    figures["settle_ns"] = None if None in (toward, away) else max(toward, away) * 1e9
+    print(f"settle after a step toward code {best}: {toward}, away: {away} s", file=sys.stderr)
+    return figures
+
+
+def environment_number(name):
+    text = os.environ.get(name)
+    if text is None:
+        raise MeasureError(f"{name} is not set")
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"{name}={text!r} is not a number")
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    prf_dbm = environment_number("SIGNOFF_PRF_DBM")
+    settled = settle_best(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                          prf_dbm, environment_number("SIGNOFF_RLOAD"), environment_number("SIGNOFF_VDD"))
+    bench = settled.bench
+    for code in sorted(settled.details):
+        detail = settled.details[code]
+        print(f"settled code {code}: {detail.low:.5f} to {detail.high:.5f} V", file=sys.stderr)
+    figures = harvest_figures(settled, bench)
+    if prf_dbm == TIMED_DBM:
+        timed = timed_figures(settled, bench)
+        # a start-up slower than the run leaves startup_us unprinted, so its row fails as unmeasured
+        if timed["startup_us"] is None:
+            print(f"startup_us not measured: vout did not reach {100 * STARTUP_FRACTION:g}% of its "
+                  f"settled level within {STARTUP_LIMIT * 1e6:g} us", file=sys.stderr)
+            del timed["startup_us"]
+        # a step run that ends unsettled prints its own length, a lower bound above the row
+        if timed["settle_ns"] is None:
+            print(f"vout was not within {BAND * 1e3:g} mV of its settled level at the end of the "
+                  f"{(STEP_RUN - STEP_AT) * 1e9:g} ns after a code step", file=sys.stderr)
+            timed["settle_ns"] = (STEP_RUN - STEP_AT) * 1e9
+        figures.update(timed)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError) as error:
+        print(f"harvest bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,284 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+import harvest  # noqa: E402
+from harvest import (CYCLE, FREQUENCY, STAIRCASE, STARTUP_CODE, Bench, Level, Run, Settled,  # noqa: E402
+                     harvest_figures, neighbourhood, offset_code, port_nets, read_measures,
+                     read_state, settle_codes)
+from measure import MeasureError  # noqa: E402
+from staircase import Staircase, from_deck  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[2]
+CELLS = ROOT / "tests" / "cases" / "harvest_cells.spice"
+
+
+def bench(tmp_path, prf_dbm=-15, rload=100e3):
+    return Bench(tmp_path, tmp_path / "header.spice", CELLS, prf_dbm, rload, 1.8)
+
+
+# staircase timing
+
+def evaluate(expression, values):
+    return eval(expression.strip("{}"), {}, dict(values))
+
+
+def code_at(deck, when, vdd=1.8):
+    """Bank code that the bit sources of a deck drive at time when."""
+    values = {"vdd": vdd}
+    for line in deck.splitlines():
+        if line.startswith(".param") and "hold=" in line:
+            values.update((key, float(value)) for key, value in
+                          (field.split("=") for field in line.split()[1:]))
+    code = 0
+    for bit in range(4):
+        line = next(line for line in deck.splitlines() if line.startswith(f"vbit{bit} "))
+        kind, inside = re.search(r"(pulse|pwl)\((.*)\)", line).groups()
+        fields = [evaluate(field, values) for field in inside.split()]
+        if kind == "pulse":
+            low, high, delay, rise, fall, width, period = fields
+            phase = (when - delay) % period if when >= delay else -1
+            level = high if 0 <= phase < rise + width else low
+        else:
+            times, levels = fields[0::2], fields[1::2]
+            level = float(np.interp(when, times, levels))
+        code |= (level > vdd / 2) << bit
+    return code
+
+
+@pytest.mark.parametrize("staircase", [STAIRCASE, Staircase(3e-6, 0.4e-6, 0.1e-6, 5e-9)])
+def test_staircase_timing_comes_from_the_deck(tmp_path, staircase):
+    deck = bench(tmp_path).staircase_deck("stair", staircase)
+    assert from_deck(deck) == staircase
+    assert code_at(deck, staircase.start / 2) == STARTUP_CODE
+    for code, end in enumerate(staircase.ends()):
+        assert code_at(deck, end - staircase.window / 2) == code
+    states = re.findall(r"\.meas tran st(\d+)_0 avg \S+ from=\{start\+(\d+)\*hold-cycle\} "
+                        r"to=\{start\+(\d+)\*hold\}", deck)
+    assert [tuple(map(int, state)) for state in states] == [(code, code + 1, code + 1) for code in range(16)]
+    assert f".param cycle={CYCLE:.9g}" in deck
+
+
+def test_staircase_ends_on_whole_cycles():
+    for when in [STAIRCASE.start] + STAIRCASE.ends():
+        assert when / CYCLE == pytest.approx(round(when / CYCLE), abs=1e-6)
+    assert harvest.APPROACH / CYCLE == pytest.approx(round(harvest.APPROACH / CYCLE))
+
+
+@pytest.mark.parametrize("line", [".param start=2u hold=0.5u window=0.1u",
+                                  ".param start=2u hold=0.5u window=0.6u edge=5n",
+                                  ".param start=2u hold=0.5x window=0.1u edge=5n"])
+def test_staircase_parameters_garbled(line):
+    with pytest.raises(MeasureError):
+        from_deck(f"* deck\n{line}\n")
+
+
+def test_source_frequency_matches_the_match_deck():
+    text = (ROOT / "benches" / "match.spice").read_text()
+    assert set(re.findall(r"\b\d+meg\b", text)) == {"800meg"}
+    assert FREQUENCY == 800e6
+
+
+# netlist and file readers
+
+def test_port_nets_refuse_an_unknown_port():
+    text = CELLS.read_text().replace(".subckt rectifier rfp rfn vout vstore vss",
+                                     ".subckt rectifier rfp rfn vout vstore vneg vss")
+    with pytest.raises(MeasureError, match="vneg"):
+        port_nets(text, "rectifier")
+    assert port_nets(CELLS.read_text(), "rectifier")["rfp"] == "rect_p"
+
+
+def test_bench_reads_every_node(tmp_path):
+    nodes = bench(tmp_path).nodes
+    assert nodes[-1] == "vout"
+    assert {"xrect.s1", "xrect.x1.a", "xrect.x2.g", "xrect.vbias", "xbank.pa0"} <= set(nodes)
+
+
+def test_read_state(tmp_path):
+    path = tmp_path / "run.state"
+    path.write_text("\nxrect.s1 0.25\nvout 0.5\n")
+    assert read_state(path, ["xrect.s1", "vout"]) == {"xrect.s1": 0.25, "vout": 0.5}
+    with pytest.raises(MeasureError, match="xrect.s2"):
+        read_state(path, ["xrect.s1", "xrect.s2"])
+    path.write_text("xrect.s1 0.2x\n")
+    with pytest.raises(MeasureError, match=":1:"):
+        read_state(path, ["xrect.s1"])
+    with pytest.raises(MeasureError, match="no such file"):
+        read_state(tmp_path / "none.state", ["vout"])
+
+
+def test_read_measures():
+    log = "st0_1               =  4.123000e-01\nst12_3 = -2.5e-03 from= 1\nother = 3\n"
+    assert read_measures(log, "st") == {"st0_1": 0.4123, "st12_3": -2.5e-3}
+
+
+# settling of one code, on a first-order model of the rectifier
+
+class Model:
+    """Each code settles to its own level with one time constant."""
+
+    def __init__(self, levels, tau):
+        self.levels = levels
+        self.tau = tau
+        self.runs = []
+
+    def fixed(self, code, state, label, length=harvest.APPROACH):
+        start = state["vout"]
+        level = self.levels[code] + (start - self.levels[code]) * math.exp(-length / self.tau)
+        self.runs.append((code, label, start, level))
+        t = np.linspace(0, length, 2001)
+        vout = self.levels[code] + (start - self.levels[code]) * np.exp(-t / self.tau)
+        table = {"t": t, "vout": vout, "vdiff": 0.4 * np.sin(2 * np.pi * t / CYCLE),
+                 "prect": np.full_like(t, 11e-6)}
+        return Run(start, level, {"vout": level, "xrect.s1": level / 3}, table)
+
+
+def model_bench(tmp_path, monkeypatch, levels, tau, staircase_levels=None, staircase_scale=1.0):
+    model = Model(levels, tau)
+    test_bench = bench(tmp_path)
+    monkeypatch.setattr(test_bench, "fixed", model.fixed)
+    shown = staircase_levels if staircase_levels is not None else levels
+    states = [{"vout": staircase_scale * level, "xrect.s1": level / 3} for level in shown]
+    monkeypatch.setattr(test_bench, "staircase", lambda: (list(shown), states))
+    return test_bench, model
+
+
+def test_settle_known_answer(tmp_path, monkeypatch):
+    test_bench, model = model_bench(tmp_path, monkeypatch, [0.47] * 16, 0.1e-6)
+    detail = test_bench.settle(8, {"vout": 0.47})
+    assert detail.level == pytest.approx(0.47, rel=1e-3)
+    assert detail.level <= detail.high <= detail.level * 1.01
+    assert len(model.runs) == 2
+
+
+def test_settle_slow_tail_fails(tmp_path, monkeypatch):
+    # a true 0.47 V approached from 50% above must not pass
+    test_bench, model = model_bench(tmp_path, monkeypatch, [0.47] * 16, 100e-6)
+    with pytest.raises(MeasureError, match="not settled"):
+        test_bench.settle(8, {"vout": 0.705})
+    assert len(model.runs) == 2 * harvest.ROUNDS
+
+
+@pytest.mark.parametrize("scale", [0.8, 1.25])
+def test_settle_from_a_lagging_state_restarts_outside(tmp_path, monkeypatch, scale):
+    test_bench, model = model_bench(tmp_path, monkeypatch, [0.47] * 16, 0.1e-6)
+    detail = test_bench.settle(8, {"vout": 0.47 * scale})
+    assert detail.level == pytest.approx(0.47, rel=2e-3)
+    assert len(model.runs) > 2
+
+
+def test_settle_from_far_below_uses_the_trajectories(tmp_path, monkeypatch):
+    test_bench, model = model_bench(tmp_path, monkeypatch, [0.57] * 16, 300e-9)
+    detail = test_bench.settle(6, {"vout": 0.09})
+    assert detail.level == pytest.approx(0.57, rel=0.01)
+    assert detail.level <= 0.57
+    assert len(model.runs) <= 8
+
+
+def test_settle_continues_a_slow_approach(tmp_path, monkeypatch):
+    # one run closes about half of a 5% gap, so the second or third round agrees
+    tau = harvest.APPROACH / math.log(2)
+    test_bench, model = model_bench(tmp_path, monkeypatch, [0.47] * 16, tau)
+    detail = test_bench.settle(8, {"vout": 0.47})
+    assert detail.level == pytest.approx(0.47, rel=0.01)
+    assert detail.level < 0.47
+    assert 2 < len(model.runs) <= 2 * harvest.ROUNDS
+
+
+def peaked(best, width=3.0, top=0.6):
+    return [top * math.exp(-((code - best) / width) ** 2) for code in range(16)]
+
+
+@pytest.mark.parametrize("true_best, shown_best", [(7, 9), (9, 7), (8, 8)])
+def test_settle_codes_follow_the_settled_levels(tmp_path, monkeypatch, true_best, shown_best):
+    test_bench, _ = model_bench(tmp_path, monkeypatch, peaked(true_best), 0.1e-6,
+                                staircase_levels=peaked(shown_best))
+    best, details, ranking = settle_codes(test_bench)
+    assert best == true_best
+    assert set(neighbourhood(true_best)) <= set(details)
+
+
+def test_settle_codes_give_up_after_the_shifts(tmp_path, monkeypatch):
+    test_bench, _ = model_bench(tmp_path, monkeypatch, peaked(15), 0.1e-6,
+                                staircase_levels=peaked(3))
+    with pytest.raises(MeasureError, match="still moved"):
+        settle_codes(test_bench)
+
+
+def test_settle_codes_extra_start_codes(tmp_path, monkeypatch):
+    test_bench, _ = model_bench(tmp_path, monkeypatch, peaked(14), 0.1e-6)
+    best, details, _ = settle_codes(test_bench, extra=[-3, 3])
+    assert best == 14
+    assert {11, 13, 14, 15} == set(details)
+    assert offset_code(14, 3) == 11 and offset_code(14, -3) == 11 and offset_code(1, -1) == 0
+
+
+# figures
+
+def settled_codes(levels, best):
+    details = {}
+    for code, level in levels.items():
+        t = np.linspace(0, 100 * CYCLE, 4001)
+        table = {"t": t, "vout": np.full_like(t, level),
+                 "vdiff": 0.4 * np.sin(2 * np.pi * t / CYCLE) * (1 + (t > 80 * CYCLE)),
+                 "prect": np.where(t > 80 * CYCLE, 11e-6, 30e-6)}
+        run = Run(level, level, {"vout": level}, table)
+        details[code] = Level(code, level, level, level * 1.005, {"vout": level}, run)
+    return Settled(best, {code: detail.level for code, detail in details.items()},
+                   {}, neighbourhood(best), details)
+
+
+@pytest.mark.parametrize("left, right", [(0.50, 0.55), (0.55, 0.50)])
+def test_harvest_figures_known_answer(tmp_path, left, right):
+    test_bench = bench(tmp_path)
+    test_bench.stress = {pair: 0.5 for pair in test_bench.pairs}
+    high = sorted(test_bench.pairs)[3]
+    test_bench.stress[high] = 1.9
+    figures = harvest_figures(settled_codes({7: left, 8: 0.62, 9: right}, 8), test_bench)
+    assert figures["vout"] == pytest.approx(0.50)
+    assert figures["best_code"] == 8
+    assert figures["pce_pct"] == pytest.approx(100 * 0.25 / 100e3 / 31.62e-6, rel=1e-3)
+    assert figures["vmax_device"] == pytest.approx(1.9)
+    assert figures["vdiff_peak"] == pytest.approx(0.8, rel=0.01)
+    assert figures["prect_uw"] == pytest.approx(11.0, rel=1e-3)
+
+
+def test_harvest_figures_range_edge(tmp_path):
+    test_bench = bench(tmp_path, prf_dbm=-5, rload=10e3)
+    test_bench.stress = {pair: 1.2 for pair in test_bench.pairs}
+    figures = harvest_figures(settled_codes({14: 0.9, 15: 1.1}, 15), test_bench)
+    assert figures["vout"] == pytest.approx(0.9)
+    assert figures["best_code"] == 15
+
+
+def test_harvest_figures_missing_stress(tmp_path):
+    test_bench = bench(tmp_path)
+    test_bench.stress = {pair: 0.5 for pair in sorted(test_bench.pairs)[1:]}
+    with pytest.raises(MeasureError, match="not measured"):
+        harvest_figures(settled_codes({7: 0.5, 8: 0.6, 9: 0.5}, 8), test_bench)
+
+
+# the storage rail check inside a run
+
+def test_fixed_run_fails_when_vstore_starts_low(tmp_path, monkeypatch):
+    test_bench = bench(tmp_path)
+
+    def fake_run(text, name, folder, stops=False):
+        t = np.linspace(0, 10 * CYCLE, 201)
+        rows = np.column_stack([t, 0.5 + 0 * t, t, 0.79 + 0 * t, t, 0 * t, t, 0 * t])
+        np.savetxt(Path(folder) / f"{name}.txt", rows)
+        (Path(folder) / f"{name}.stress").write_text("pair 0 vout 0.5\n")
+        (Path(folder) / f"{name}.state").write_text(
+            "".join(f"{node} 0.1\n" for node in test_bench.nodes))
+        return ""
+
+    monkeypatch.setattr(harvest, "run_deck", fake_run)
+    with pytest.raises(MeasureError, match="vstore starts"):
+        test_bench.fixed(8, {node: 0.1 for node in test_bench.nodes}, "low")
