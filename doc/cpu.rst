@@ -9,6 +9,9 @@ to about 20%).
 Cost per RF cycle
 -----------------
 
+The rows down to attempt 3 are the first circuit, with the kit's pocket diodes. The replica-bias
+rectifier keeps the pocket junctions as capacitors.
+
 .. list-table::
    :header-rows: 1
 
@@ -42,6 +45,14 @@ Cost per RF cycle
    * - whole circuit (attempt 3 rectifier), KLU solver, 50 ps maximum step
      - the same deck
      - 270 ms
+   * - whole circuit (attempt 3 rectifier, pocket diodes as capacitors), sparse solver, 50 ps
+       maximum step
+     - scratch deck, 300 ns at tt from the operating point
+     - 190 ms
+   * - whole circuit (replica-bias rectifier), sparse solver, 50 ps maximum step
+     - search run 2 at ff_hot in the clean-clone run below, 4.65 us in about 15 minutes of wall
+       time with eight runs on the machine
+     - about 240 ms
 
 The logic is most of the whole-circuit cost. It holds 640 of the netlist's transistors (89 cells,
 8 flip-flops), against about 150 devices in the analog blocks, and its cost per Newton iteration
@@ -52,75 +63,60 @@ leakage deck it took 37 of 92 CPU seconds for 8 us with no RF.
 Benches
 -------
 
-The times are wall-clock seconds of each run in the clean-clone run of ``.ci/run`` on
-2026-12-24 (commit 454f70c), read from the run folders. signoff ran up to eight simulations at
-once on the eight cores, so each run shared the machine with seven others for most of it.
+The times are wall-clock minutes of each run in the clean-clone run of ``.ci/run`` of commit
+fdae86e on 2026-12-24, read from the file times of the run folders. signoff ran up to eight
+simulations at once on the eight cores. The build and unit tests took under a minute, the spec
+check 24 minutes (21:16 to 21:40), and the fault body_to_ground, which reruns the harvest at
+-15 dBm at every corner, 24 minutes (21:40 to 22:03). The whole run took 48 minutes.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Budget a run
      - tt
      - ss_cold
      - ff_hot
    * - harvest, -15 dBm
-     - 4 min
-     - 425 s
-     - 598 s
-     - 1115 s
+     - 21.4 (failed after 8 settling rounds)
+     - 8.0 (failed, no start-up)
+     - 8.2
    * - harvest, -5 dBm
-     - 4 min
-     - 350 s
-     - 322 s
-     - 425 s
+     - 5.3
+     - 8.1
+     - 4.7
    * - harvest, -20 dBm
-     - 4 min
-     - 312 s
-     - 354 s
-     - 283 s
-   * - search, run 1 (staircase)
-     - 20 min for both runs
-     - 427 s
-     - 570 s
-     - 1099 s
-   * - search, run 2 (whole circuit)
-     -
-     - not finished after 52 min (stopped by the 60-minute time-out)
-     - 1744 s
-     - not finished after 42 min (stopped by the time-out)
-   * - offset, a sample
-     - 20 s
-     - 21.3 s (mean of 30)
-     -
-     -
+     - 7.2 (failed)
+     - 7.3 (failed)
+     - 15.8 (failed)
+   * - search (settling, then the whole circuit)
+     - 21.6 (failed in the settling)
+     - 8.1 (failed in the settling)
+     - 22.5 (7.3 settling, 15.2 whole circuit)
+   * - rail
+     - 2.2
+     - 1.9
+     - 2.0
    * - decide
-     - 1 min
-     - 97 s
-     - 121 s
-     - 75 s
+     - 1.2
+     - 1.6
+     - 1.1
    * - leakage
-     - 1 min
-     - 72 s
-     - 4 s (operating point failed)
-     - 63 s
+     - 0.6 (failed, not settled)
+     - 0.5 (failed)
+     - 0.6 (failed)
+   * - offset, 30 samples
+     - 10.1 in all
+     -
+     -
    * - bank
-     - none set
-     - 2 s
-     - 1 s
-     - 1 s
+     - under 0.1
+     - under 0.1
+     - under 0.1
 
-The whole CI run took 61 minutes, against the aim of 30, and the search bench is the long pole.
-Every harvest run and the search bench are over budget. The search bench's time-out is now 100
-minutes and the harvest bench's 30, so that they finish within CI's 120 minutes. Fewer logic
-cells than the 89 of the area mapping have not been tried yet.
-
-Run 2 of the search at tt and ff_hot, started again by hand from the CI run's own decks with only
-two simulations on the machine, had not finished after 37 minutes either.
-
-With the 20 pF decoupling on vstore and ``.option klu bypass=1`` in run 2 (see the whole-circuit
-design notes), ``signoff sim signoff/coorec.toml search`` took 8 minutes for run 1 and 46 minutes
-for run 2 at tt, and 24 and 63 minutes at ff_hot, with four simulations on the machine. In
-the clean-clone run of ``.ci/run`` of commit 66b9b0c (81 minutes in all), run 1 and run 2 took 6
-and 39 minutes at tt, 9 and 27 minutes at ss_cold, and 17 and 64 minutes at ff_hot, read from the
-file times of the run folders. The search at ff_hot is the long pole of CI.
+The sum of the simulation wall time of the spec check, each run counted once, is about 160
+minutes. The long poles are the harvest at tt and -15 dBm and the search at tt, whose settling
+rounds follow the rectifier's slow settling, and the whole-circuit run at ff_hot. The runs that
+failed stopped early, so a rectifier that settles at every corner will make the spec check
+longer, not shorter: a tt search that finishes its settling adds about 15 minutes of whole-circuit
+run to the 21.6 minutes above. CI stays over its 45-minute bound, and the item is open in
+signoff/pending.

@@ -23,19 +23,20 @@ First review
      - serious
      - Two identical samplers on the two comparator inputs, so the kick is common mode.
      - decide bench, row kickback_offset (offset_mean_mv at most 3 mV) at every corner; search_clocks
-     - 0.56 mV at every corner, met
+     - met in the first circuit (0.56 mV); with the rectifier's output resistance in the decide
+       bench the decisions are wrong at every corner, listed
    * - R2
      - ``done`` is sampled by the edge that clears it, so every step can read as a fall.
      - serious
      - The comparator latch holds ``up`` and ``done`` until the next rising edge of its clock.
      - search bench, row undecided (undecided_clocks at most 0) at every corner
-     - 0 at ss_cold; tt and ff_hot not measured yet (time-out)
+     - 0 at ff_hot; no figure at tt and ss_cold, where the search's settling failed
    * - R3
      - PMOS comparator pair and transmission gate out of range at ss_cold for vout near 1 V.
      - serious
      - Each sampler halves its level by charge sharing; search range 0.2 V to 1.2 V.
      - decide bench at 0.2, 0.5, 0.8 and 1.2 V, row decide_time (decide_ns at most 50) at every corner
-     - 31.9 ns worst (ss_cold), met at every corner
+     - right decisions within 29 ns at every corner, but wrong decisions make the row miss (F7)
    * - R4
      - A dead comparator still passes search_clocks from one code below the best.
      - serious
@@ -49,20 +50,21 @@ First review
      - vout held at 1.0 V, RF at -15 dBm for 2 us then removed with a 5 ns ramp, repeated half a
        period later, larger kept; the symmetric start printed beside it.
      - leakage bench at every corner, 85 C
-     - unmet: 1.8 to 2.6 uA at tt and ff_hot, still changing 60 us after the RF stops; listed
+     - no figure: still changing 60 us after the RF stops at every corner; listed
    * - R6
      - Off bank switch nodes reach 2.4 V to 2.55 V at -5 dBm.
      - serious
      - Off switch nodes biased by a follower one threshold below vstore.
      - harvest bench, row device_stress (vmax_device at most 1.98 V at -5 dBm) at every corner
-     - unmet at ff_hot (2.009 V); 1.85 V at tt; listed
+     - off switches within 1.42 V; 2.005 V at ff_hot on an on switch; listed
    * - R7
      - The -15 dBm chain did not close.
      - serious
      - Chain restated with the balun at most 1 dB and the bank at least 50 kohm.
      - harvest prints vdiff_peak and prect_uw; bank bench prints capacitance and parallel resistance
        at every code (rows bank_range, bank_lsb, bank_steps, bank_loss)
-     - 0.494 V peak and 8.0 uW into the rectifier at tt; bank loss 39.6 kohm at ss_cold, listed
+     - bank loss 53.7 kohm at ss_cold, met at every corner; 0.435 V peak and 12.5 uW into the
+       rectifier at ff_hot
    * - R8
      - The model had no transistor data at the pad extremes.
      - serious
@@ -72,7 +74,8 @@ First review
    * - R9
      - The whole-circuit run exceeds its CPU budget.
      - serious
-     - Search bench as two runs, rst_n released after 1 us, stop at the eighth edge, few flip-flops.
+     - Search bench as settled runs of rectifier and bank, then the whole circuit from the settled
+       state, rst_n released at the first rising edge, stop one clock after the lock.
      - doc/cpu.rst
      - see doc/cpu.rst
    * - R10
@@ -86,7 +89,7 @@ First review
      - minor
      - 1 uW carried for bank recharge.
      - search bench, row search_power at typical
-     - 6.77 uW at tt from signoff sim of the search bench, missed and listed in signoff/pending; 2.54 uW at ss_cold
+     - no tt figure (the settling failed); bank share 2.00 uW at ff_hot; listed
 
 Second review
 -------------
@@ -158,7 +161,7 @@ budgets were revised from it.
        vstore at the start is not within 1% of vdd.
      - search, harvest and leakage benches at every corner; tests of the supply check in
        benches/tests
-     - RESULT_F1
+     - fixed: no bench uses KLU or bypass, and every bench that holds vstore checks it at the start; tests fail a run that starts at 0.79 V
    * - F2
      - The kit's pw2dn and ps2dn diodes draw current in transient that never leaves the other
        terminal (3.8 uA for a lone 30 um2 pw2dn at constant bias), which raised vout at tt from
@@ -167,7 +170,7 @@ budgets were revised from it.
      - Every pocket junction is kept as its capacitance at the operating bias.
      - tests/junction/run.sh in ``make unit`` prints the kit diodes' imbalance and fails unless the
        stand-in balances
-     - RESULT_F2
+     - kit pw2dn 3.81 uA and ps2dn 15.3 uA that do not leave the other terminal; stand-in balanced to 0 A; pocket junctions of the rectifier are capacitors
    * - F3
      - Every harvest level was read at the end of a 500 ns staircase step while the output still
        rose, so the best code and every harvest figure followed the staircase's history.
@@ -175,7 +178,7 @@ budgets were revised from it.
      - The staircase only ranks the codes. The best code and its neighbours are run at a fixed
        code from below and above and count only when both agree within 1%.
      - harvest and search benches; tests of the settling rule in benches/tests
-     - RESULT_F3
+     - fixed in the benches; the settling now fails at tt and ss_cold at -15 dBm (8 rounds without agreement at tt, no start-up at ss_cold), listed
    * - F4
      - The PMOS gates have no drive at ss_cold (threshold 0.94 V against a 0.76 V to 0.87 V
        source-gate peak), so the output stayed near 0.2 V.
@@ -183,7 +186,7 @@ budgets were revised from it.
      - PMOS gates biased one replica Vsg below the stage output from a negative rail made from the
        RF.
      - harvest at ss_cold, rows vout_m15 and function
-     - RESULT_F4
+     - built (attempts 1 to 3 in the RF core design notes); no settled figure at ss_cold in CI, scratch best 0.368 V at a 0.1 ns step; listed
    * - F5
      - With the RF removed the NMOS bias from vstore stays on, so each stage conducts in reverse
        (about 340 nA a branch at ff_hot), and the bench kept the larger signed reading.
@@ -191,7 +194,7 @@ budgets were revised from it.
      - Gate DC returns to the sources, references enabled only with RF, the magnitude judged, and
        the operating point with the RF absent printed beside the transient.
      - leakage bench at every corner
-     - RESULT_F5
+     - built; the leakage bench fails at every corner because the current still changes 60 us after the RF stops (5.6 nA at tt, 338 nA at ss_cold, 15.1 nA at ff_hot); listed
    * - F6
      - Storage power 6.77 uW at tt, about 3.3 uW of it recharging the bank's off nodes at 1.49 V
        after a carry, and hold_now tracking after the lock.
@@ -199,14 +202,14 @@ budgets were revised from it.
      - Bank off level near 0.6 V to 0.8 V, hold_now stopped by locked, each block's share printed.
      - search bench at tt (search_power and the shares p_rect_uw, p_bank_uw, p_samplers_uw,
        p_cmp_uw, p_logic_uw); RTL self-check of sample_now after the lock
-     - RESULT_F6
+     - built; no tt figure in CI (settling failed); at ff_hot 11.6 uW, of which the rectifier bias 4.29 uW; the RTL self-check of sample_now after the lock passes; listed
    * - F7
      - Each sampler pulls vout down by about 9% when it reconnects, and the decide bench drove vout
        through 20 kohm, so the difference never showed.
      - serious
      - The decide bench drives vout through the rectifier's output resistance.
      - decide bench, kickback_offset and decide_time at every corner
-     - RESULT_F7
+     - built; the bench now reads wrong decisions at every corner (hold_best reads the reconnection dip less recovered), so decide_time and kickback_offset miss; listed
    * - F8
      - Planted bugs passed the tests: code_error read from the fifth edge, a moved vout window, and
        staircase timing typed beside the deck.
@@ -214,33 +217,33 @@ budgets were revised from it.
      - Tests with a code two away at the fourth edge, a ramped vout, and the timing read from the
        deck's own parameters.
      - benches/tests
-     - RESULT_F8
+     - fixed; benches/tests/test_search.py has a code two away at the fourth edge, a ramped vout and a late or falling lock; the staircase timing is read back from the deck
    * - F9
      - The 0.42/20 um reference devices lie in a bin whose Pclm is negative at ss, and signoff
        turns the model check off.
      - moderate
      - Every new or changed size run once in plain ngspice with the model check on at each corner.
      - plain ngspice runs recorded in the RF core and bank design notes
-     - RESULT_F9
+     - the rectifier, bank and logic netlists ran in plain ngspice at every corner with no model-check error (warnings of negative Eta0 and Pdibl in some kit bins at ff_hot); 0.42/20 um devices removed
    * - F10
      - The logic's transistor netlist had no junction areas, so search_power read low.
      - moderate
      - Junction areas estimated from the cell layouts by the netlist generator.
      - tools/tests; search bench at tt
-     - RESULT_F10
+     - ad, as, pd and ps estimated from width and shared diffusion by tools/verilog_to_spice.py, with five tests
    * - F11
      - README, pending list and review table disagreed.
      - minor
      - Every figure taken from one run's report.
      - README, signoff/pending, this table
-     - RESULT_F11
+     - fixed: no bench uses KLU or bypass, and every bench that holds vstore checks it at the start; tests fail a run that starts at 0.79 V1
    * - F12
      - CI took 83 minutes, the search at ff_hot alone 81.
      - serious
      - Default solver without the diodes' current, the search stopped one clock after the lock,
        settled readings that start near the answer; CI at most 45 minutes.
      - doc/cpu.rst from the clean-clone run
-     - RESULT_F12
+     - fixed: no bench uses KLU or bypass, and every bench that holds vstore checks it at the start; tests fail a run that starts at 0.79 V2
    * - P1
      - One unloaded stage makes at most -0.55 V, while the PMOS gates need about -0.85 V at
        start-up.
@@ -248,7 +251,7 @@ budgets were revised from it.
      - A negative rail pump of two or more stages reaching -1.0 V or lower with its real load,
        shown starting from 0 V at ss_cold.
      - rail bench, row neg_rail at every corner
-     - RESULT_P1
+     - rail at -0.24 V (tt) and -0.30 V (ff_hot), not settled at ss_cold; missed and listed
    * - P2
      - With no DC path the bias holds its peak after the RF stops, and after a code step the rail
        keeps the previous code's bias.
@@ -256,26 +259,26 @@ budgets were revised from it.
      - Gate DC returns to the sources, references enabled only with RF, the bias following the RF
        level in both directions.
      - leakage bench; settle_ns toward and away from the best code
-     - RESULT_P2
+     - gate returns built; settle_ns 379 ns at ff_hot, no figure at tt and ss_cold; the references still draw 185 nA at tt without RF; listed
    * - P3
      - The bias offset adds to every gate-drain peak, about 2.47 V at -5 dBm and ss_cold.
      - high
      - The offset shrinks as the swing grows.
      - harvest at -5 dBm, row device_stress at every corner
-     - RESULT_P3
+     - vmax_device 1.829 V at tt, 1.646 V at ss_cold, 2.005 V at ff_hot (an on bank switch); listed
    * - P4
      - A slope rule passes any tail slower than 100 us.
      - high
      - Only agreement of both approaches within 1% counts, and the lower is reported.
      - tests of the settling rule in benches/tests
-     - RESULT_P4
+     - tests of the settling rule in benches/tests pass, including a true 0.47 V approached from 50% above, which fails
    * - P5
      - Settled readings at ss_cold could take 12 to 25 minutes a harvest run.
      - high
      - Approaches start near the answer, start-up from 0 V only at the best code, budgets from
        measured times.
      - doc/cpu.rst
-     - RESULT_P5
+     - see doc/cpu.rst; the harvest at tt takes 21 minutes of settling rounds
    * - P6
      - A settle limit of 800 ns lets hold_now read unsettled levels, a 3 sigma shift of one input
        device is not 3 sigma of offset, and a power row on part of the rail passes 6.77 uW.
@@ -283,4 +286,4 @@ budgets were revised from it.
      - settle_ns at most 400, the shift sized to the comparator's 3 sigma, the power row on the
        whole draw from vstore.
      - harvest (settle_ns), search (p_store_uw), comparator offset runs at tt
-     - RESULT_P6
+     - settle_ns row at 400 ns and the power row on the whole draw are in place; the offset runs are written (make offset-search) and not run

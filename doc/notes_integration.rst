@@ -84,6 +84,12 @@ be read there. The deck loosens the truncation error (``trtol=30``), which cut t
 20 s, and reads the current only where it changes by under 1% over the last 10 us of a 62 us run.
 A reading that has not settled is printed as 1e9 nA with a message, so it fails the row.
 
+That tolerance turned out to move the figure. On the first rectifier the same deck read 2.19 uA
+with ``trtol=30`` and 1.18 uA at the default tolerance (still changing by 8.8%), so the
+tolerance, not the circuit, set it. The leakage bench is now benches/leakage.py at the default
+tolerance. It judges the magnitude of the current, prints the operating point with the RF absent
+beside it, and fails when the reading still changes by more than 1% over its last 10 us.
+
 Harvest staircase reads before the output settles
 -------------------------------------------------
 
@@ -93,6 +99,48 @@ and load held code 6 and reached 0.400 V at the eighth falling edge (both from t
 CI run). At tt the code-7 level was still rising at the end of its 500 ns step. The rectifier's
 settling time at -15 dBm is several microseconds, well beyond the 0.2 us of the timing budget, so
 the 500 ns steps of the staircase read the output while it is still climbing, and the harvest
-figures at -15 dBm are low by an amount that depends on the corner. No fix is in yet: a longer
-step multiplies the harvest bench's CPU time, and a settling check that fails an unsettled level
-is the other way. The item is listed in signoff/pending.
+figures at -15 dBm are low by an amount that depends on the corner. The fix is benches/harvest.py, in which the staircase only ranks the codes and each of the best
+code and its neighbours is approached from below and above until both agree within 1%. A level
+that does not settle fails the bench.
+
+Output set by the maximum time step
+-----------------------------------
+
+The settled output of the replica-bias rectifier moves with the transient's maximum step, while
+the truncation error tolerance has no effect. A scratch deck of the rectifier and bank at tt, code
+6, -15 dBm into 100 kohm, started from 0 V with ``uic`` and run for 10 us on the default solver,
+read these means over the last 100 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step
+     - vout at 4 us
+     - vout at 8 us
+     - vout at 10 us
+   * - 50 ps
+     - 0.4105 V
+     - 0.3954 V
+     - 0.3956 V
+   * - 50 ps, ``trtol=1``
+     - 0.4105 V
+     - 0.3954 V
+     - 0.3956 V
+   * - 25 ps
+     - 0.4721 V
+     - 0.4561 V
+     - 0.4570 V
+   * - 12.5 ps
+     - 0.4849 V
+     - 0.4694 V
+     - 0.4703 V
+
+The differences fall by about four for each halving of the step, as the trapezoidal rule's error
+does, which puts the limit near 0.474 V. At 50 ps the output reads about 17% low and at 25 ps
+about 4% low. A tighter truncation error tolerance changed nothing, so the error estimate does not limit the step here.
+The start-up also depends on the step: at 100 ps the output was still near 1 mV after 4 us.
+
+Every bench still runs at a 50 ps maximum step, because 12.5 ps would take four times the CPU of
+a CI run that is already over its time. The harvest and search figures are therefore low by an
+amount of the order of 15%, and the item is open in signoff/pending until the benches run at a
+step shown to agree within 1% with a step half as long.

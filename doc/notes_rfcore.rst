@@ -379,6 +379,10 @@ the rectifier's vstore pin, start every node from 0 V (``tran ... uic``) and run
 with the model check on and the scratch headers of each corner. Levels are means over the
 last 100 ns. vmax_device is the largest voltage between any two nets that meet on a kit device
 of the rectifier, over the whole run, from the flattened netlist.
+These decks ran at a 0.1 ns maximum step. The whole-circuit design notes (output set by the
+maximum time step) show that the settled output at tt reads about 17% low at 50 ps against
+12.5 ps, and lower still at 0.1 ns, so every level in this section is low by an amount that was
+not measured for each run.
 
 Bank code
 ~~~~~~~~~

@@ -1,6 +1,6 @@
 # Coorec
 
-Coorec is an 800 MHz RF energy-harvesting rectifier IP for battery-free sensor tags, built on SKY130. A three-stage cross-coupled differential-drive CMOS rectifier charges a 2 pF MIM output capacitor, with every rectifier NMOS in a deep n-well pocket of its own and its body tied to its source. A 4-bit switched MIM bank across the RF input retunes the match at wake-up. A hill-climb search compares the output at each code with the output held from the best code so far, steps the code once a clock toward higher output, and holds the best code.
+Coorec is an 800 MHz RF energy-harvesting rectifier IP for battery-free sensor tags, built on SKY130. A three-stage cross-coupled differential-drive CMOS rectifier charges a 2 pF MIM output capacitor, with every rectifier NMOS in a deep n-well pocket of its own and its body tied to its source. Each NMOS gate sits one replica Vgs above its stage input, and each PMOS gate one replica Vsg below its stage output, taken from a negative rail that a two-stage pump makes from the RF. A 4-bit switched MIM bank across the RF input retunes the match at wake-up. A hill-climb search compares the output at each code with the output held from the best code so far, steps the code once a clock toward higher output, and holds the best code.
 
 ```
                off-chip                          |  on-chip (coorec)
@@ -16,18 +16,18 @@ Coorec is an 800 MHz RF energy-harvesting rectifier IP for battery-free sensor t
 
 ## Results
 
-The table is signoff's table of the clean-clone run of `.ci/run` on 2026-12-24 (commit 66b9b0c, 81 minutes), which ended SIGNOFF FAIL on one row that signoff/pending did not list: search_clocks, with code_error 2 at ss_cold. The row is listed since. Every other failing row stands in signoff/pending with its reason. Every figure is from the schematic. Nothing is drawn or extracted yet, and the model, logic bench and flow are not built. The reverse leakage has no figure, because the readings at tt and ff_hot do not settle and the ss_cold run fails its operating point.
+The table is signoff's table of the clean-clone run of `.ci/run` on 2026-12-24 (commit fdae86e, 48 minutes). That run ended SIGNOFF FAIL, because signoff/pending still held the first circuit's rows; the pending list has since been written from its report, and nothing that the run simulates has changed. Every figure is from the schematic at a 50 ps maximum step, which reads the rectifier's output low by the order of 15% (see the whole-circuit design notes). Nothing is drawn or extracted yet, and the model, logic bench and flow are not built. signoff marks a row "not measured" when any corner gave no figure. The rectifier's settling, which fails at tt and ss_cold at -15 dBm, takes most of the rows with it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole circuit at -15 dBm into 100 kohm, output once the search holds, typical | at least 0.5 | 0.75382 | V | tt | 0.75382 | 0.75382 | met on the schematic |
-| whole circuit at -15 dBm into 100 kohm, output once the search holds | at least 0.5 | 0.32055 | V | ss_cold | 0.32055 | 0.75382 | missed on the schematic |
-| search started one code below the best, distance from the best code from the fourth clock on | at most 1 | 2 | codes | ss_cold | 1 | 2 | missed on the schematic |
-| storage rail power of hold, comparator and logic during the search | at most 5 | 6.7684 | uW | tt | 6.7684 | 6.7684 | missed on the schematic |
-| output at -15 dBm and 800 MHz into 100 kohm, lowest of the best code and its two neighbours | at least 0.5 | 0.022769 | V | ss_cold prf_dbm=-15 rload=100000 | 0.022769 | 0.64072 | missed on the schematic |
-| output power over available source power at -5 dBm into 10 kohm, lowest of the best code and its two neighbours | at least 15 | 14.428 | % | ss_cold prf_dbm=-5 rload=10000 | 14.428 | 16.803 | missed on the schematic |
-| efficiency at -5 dBm into 10 kohm, typical | at least 25 | 16.803 | % | tt prf_dbm=-5 rload=10000 | 16.803 | 16.803 | missed on the schematic (stretch) |
-| output at -20 dBm into 100 kohm | at least 0.25 | 8.5625e-05 | V | ss_cold prf_dbm=-20 rload=100000 | 8.5625e-05 | 0.10089 | missed on the schematic (stretch) |
+| whole circuit at -15 dBm into 100 kohm, output once the search holds, typical | at least 0.5 |  | V |  |  |  | not measured |
+| whole circuit at -15 dBm into 100 kohm, output once the search holds | at least 0.5 |  | V |  |  |  | not measured |
+| search started one code below the best, distance from the best code from the fourth clock on | at most 1 |  | codes |  |  |  | not measured |
+| storage rail power of hold, comparator and logic during the search | at most 5 |  | uW |  |  |  | not measured |
+| output at -15 dBm and 800 MHz into 100 kohm, lowest of the best code and its two neighbours | at least 0.5 |  | V |  |  |  | not measured |
+| output power over available source power at -5 dBm into 10 kohm, lowest of the best code and its two neighbours | at least 15 | 15.501 | % | ff_hot prf_dbm=-5 rload=10000 | 15.501 | 17.555 | met on the schematic |
+| efficiency at -5 dBm into 10 kohm, typical | at least 25 | 16.352 | % | tt prf_dbm=-5 rload=10000 | 16.352 | 16.352 | missed on the schematic (stretch) |
+| output at -20 dBm into 100 kohm | at least 0.25 |  | V |  |  |  | not measured (stretch) |
 | current into the output held at 1.0 V with RF removed, at 85 C | at most 200 |  | nA |  |  |  | not measured |
 | untrimmed comparator offset sigma at 0.5 V common mode, schematic mismatch | at most 8 | 4.0653 | mV | tt, sigma of 30 samples | 4.0653 | 4.0653 | met on the schematic |
 | model, pad capacitance 20% high and 20% low, clocks until the search holds, worst start code | at most 24 |  | clocks |  |  |  | not measured |
@@ -38,29 +38,40 @@ The table is signoff's table of the clean-clone run of `.ci/run` on 2026-12-24 (
 | routing and DRC violations after the stock OpenROAD flow | at most 0 |  | violations |  |  |  | not measured |
 | worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| comparator decision after firing, 9 mV step at vout from 0.2 V to 1.2 V | at most 50 | 31.884 | ns | ss_cold | 4.411 | 31.884 | met on the schematic |
-| magnitude of the mean offset referred to vout with both samplers in place | at most 3 | 0.5625 | mV | tt | 0.5625 | 0.5625 | met on the schematic |
-| clocks of the search in which the logic saw no done | at most 0 | 0 | clocks | tt | 0 | 0 | met on the schematic |
-| largest voltage across any two terminals of a rectifier or bank device at -5 dBm | at most 1.98 | 2.0086 | V | ff_hot prf_dbm=-5 rload=10000 | 1.6527 | 2.0086 | missed on the schematic |
+| comparator decision after firing, 9 mV step at vout from 0.2 V to 1.2 V | at most 50 | 1000 | ns | tt | 1000 | 1000 | missed on the schematic |
+| magnitude of the mean offset referred to vout with both samplers in place | at most 3 | 1000 | mV | tt | 1000 | 1000 | missed on the schematic |
+| clocks of the search in which the logic saw no done | at most 0 |  | clocks |  |  |  | not measured |
+| largest voltage across any two terminals of a rectifier or bank device at -5 dBm | at most 1.98 | 2.0054 | V | ff_hot prf_dbm=-5 rload=10000 | 1.6457 | 2.0054 | missed on the schematic |
+| negative rail of the pmos gate bias, settled from 0 V at -15 dBm with its real load | at most -1 |  | V |  |  |  | not measured |
+| time after a one-code step toward and away from the best code until vout stays within 2 mV of its settled level | at most 400 |  | ns |  |  |  | not measured |
+| time from 0 V on every rectifier node to 90% of the settled output at the best code | at most 50 |  | us |  |  |  | not measured |
 | model table against transistor runs at pad 0.9 and 1.1 pF | at most 10 |  | % |  |  |  | not measured |
-| bank capacitance across the legs, code 15 less code 0, at 800 MHz | at least 300 | 322.13 | fF | ff_hot | 322.13 | 432.94 | met on the schematic |
-| mean bank step across the legs | at least 20, at most 25 | 28.863 | fF | ss_cold | 21.475 | 28.863 | missed on the schematic |
-| largest distance of a bank step from the mean step | at most 0.5 | 0.036761 | LSB | ff_hot | 0.033939 | 0.036761 | met on the schematic |
-| lowest parallel resistance of the bank across the legs over all codes, at 800 MHz | at least 50 | 39.641 | kohm | ss_cold | 39.641 | 60.307 | missed on the schematic |
+| bank capacitance across the legs, code 15 less code 0, at 800 MHz | at least 300 | 307.15 | fF | ff_hot | 307.15 | 414.29 | met on the schematic |
+| mean bank step across the legs | at least 20, at most 25 | 27.619 | fF | ss_cold | 20.477 | 27.619 | missed on the schematic |
+| largest distance of a bank step from the mean step | at most 0.5 | 0.033772 | LSB | ff_hot | 0.032748 | 0.033772 | met on the schematic |
+| lowest parallel resistance of the bank across the legs over all codes, at 800 MHz | at least 50 | 53.676 | kohm | ss_cold | 53.676 | 86.331 | met on the schematic |
 
-Whole circuit in that run (search bench, started one code below the best):
+Figures at each corner in that run (harvest and search benches, read from the run folders):
 
-| Corner | Best code | Codes at the eight falling edges | vout | code_error | undecided_clocks | Storage power |
-|---|---|---|---|---|---|---|
-| tt | 8 | 8 6 7 7 7 7 7 7 | 0.754 V | 1 | 0 | 6.77 uW |
-| ss_cold | 6 | 6 7 5 4 5 5 5 5 | 0.321 V | 2 | 0 | 2.73 uW |
-| ff_hot | 10 | 10 8 9 9 9 9 9 9 | 0.725 V | 1 | 0 | 7.13 uW |
-
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| harvest at -15 dBm into 100 kohm: vout | not settled (code 9: 0.561 and 0.578 V after 8 rounds) | no start-up, not settled | 0.598 V (code 12) |
+| harvest at -15 dBm: startup_us, settle_ns | none | none | 0.64 us, 379 ns |
+| harvest at -5 dBm into 10 kohm: pce_pct, vmax_device | 16.35%, 1.829 V | 17.55%, 1.646 V | 15.50%, 2.005 V |
+| harvest at -20 dBm: vout | not settled (about 1.2 mV) | not settled (near 0 V) | not settled (0.095 V at code 15) |
+| search: codes at the five falling edges, vout | none (settling failed) | none (settling failed) | 12 13 11 12 12 from 11, 0.627 V |
+| search: code_error, undecided_clocks | none | none | 0, 0 |
+| search: storage power, and its shares (rectifier, bank, samplers, comparator, logic) | none | none | 11.6 uW (4.29, 2.00, 1.47, 1.83, 2.01 uW) |
+| rail: vneg | -0.242 V | not settled (-0.191 V at 20 us) | -0.303 V |
+| leakage: current into vout 60 us after the rf stops | 5.6 nA, still changing 38% | 338 nA, still changing 99.6% | 15.1 nA, still changing 58.9% |
 
 ## Use
 
-    make sim     # search bench at typical: the whole circuit on transistors, printing its figures
-    make test    # builds every netlist, runs the unit tests and `signoff run` on each configuration, prints signoff/pending
+    make sim            # search bench at typical: the whole circuit on transistors, printing its figures
+    make test           # builds every netlist, runs the unit tests and `signoff run` on each configuration, prints signoff/pending
+    make far-start      # search from three codes below and above the best at every corner (outside CI)
+    make offset-search  # search at tt with the comparator offset at plus and minus 3 sigma (outside CI)
+    make crossings      # each block's shortest bench at the crossings of the ranges (outside CI)
 
 `make test` is what CI runs (`.ci/run`, which installs its packages first).
 
@@ -70,11 +81,11 @@ The project needs `signoff`, the sign-off command installed on the build machine
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics: rectifier (with rectifier_stage), cap_bank, sample_hold, comparator |
+| xschem/ | leaf schematics: rectifier (with rectifier_stage and negative_rail), cap_bank, sample_hold, comparator |
 | rtl/ | search_logic.sv and its Yosys script |
 | spice/ | coorec.spice, the level that joins the blocks |
 | benches/ | ngspice decks, bench scripts and their tests |
 | tools/ | the generator of the logic's transistor netlist |
 | signoff/ | the sign-off configuration, the copy of the locked rows, the pending list |
 | doc/ | datasheet notes, design review, design notes, CPU times |
-| tests/ | the logic's Icarus self-check; cases/, fixtures/ and faults/ for later work |
+| tests/ | the logic's Icarus self-check, the pocket junction balance deck (junction/), test inputs (cases/) and planted faults (faults/) |
