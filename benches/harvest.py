@@ -4,6 +4,8 @@ import os
 import re
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -22,11 +24,25 @@ ROOT = Path(__file__).resolve().parents[1]
 
 FREQUENCY = 800e6
 CYCLE = 1 / FREQUENCY
-STEP = 50e-12
+# the trapezoidal rule's error falls about fourfold with each halving of the step: at 50 ps the
+# settled output reads about 15% low and the rail pumps too hard, at 25 ps both are within about
+# 5% of 12.5 ps (whole-circuit design notes)
+STEP = 25e-12
 
 # staircase steps and every run end on whole rf cycles, so every mean is over whole cycles
 STAIRCASE = Staircase(start=800 * CYCLE, hold=160 * CYCLE, window=32 * CYCLE)
 STARTUP_CODE = 8
+
+# the staircase starts warm, from the output at 20% efficiency and the rail near its working
+# level, because at 25 ps the rectifier takes 10 us or more to start from 0 V at tt; the start-up
+# from 0 V is its own run
+WARM_EFFICIENCY = 0.2
+WARM_RAIL = -0.2
+
+# the staircase only ranks the codes, and a 50 ps step reads every code low by a similar fraction,
+# so it runs at 50 ps whatever the bench's step; below this level no code has started
+STAIRCASE_STEP = 50e-12
+STARTED = 0.05
 
 # every run from a given state holds vout there while the match network rings up, because
 # its inductors start with no current and vout would otherwise droop by about 10%
@@ -35,7 +51,7 @@ HOLD = 64 * CYCLE
 # approaches
 SCALES = (0.95, 1.05)
 APPROACH = 480 * CYCLE
-ROUNDS = 8
+ROUNDS = 12
 REACH = (0.8, 1.25)
 NEAR = (0.98, 1.02)
 SHIFTS = 2
@@ -45,7 +61,9 @@ TOLERANCE = 0.01
 # start-up and code steps, at -15 dBm only
 TIMED_DBM = -15
 STARTUP_FRACTION = 0.9
-STARTUP_LIMIT = 16000 * CYCLE
+# a start-up from 0 V at 25 ps costs about a CPU minute a microsecond, so the bench's run covers
+# 12 us of the row's 50 us and a longer start-up is reported as not measured (make startup runs 50 us)
+STARTUP_LIMIT = int(os.environ.get("HARVEST_STARTUP_CYCLES", "9600")) * CYCLE
 STEP_AT = 128 * CYCLE
 STEP_RUN = 640 * CYCLE
 BAND = 2e-3
@@ -149,8 +167,10 @@ class Settled:
 
 
 class Bench:
-    def __init__(self, folder, header, netlist, prf_dbm, rload, vdd):
+    def __init__(self, folder, header, netlist, prf_dbm, rload, vdd, step=STEP):
         self.folder = Path(folder)
+        self.step = step
+        self.staircase_step = max(step, STAIRCASE_STEP)
         self.header = header
         self.netlist = netlist
         self.prf_dbm = prf_dbm
@@ -165,6 +185,7 @@ class Bench:
             self.pairs |= device_pairs(text, cell, prefix, self.nets[cell])
         self.stress = {}
         self.count = 0
+        self.lock = threading.Lock()
 
     # deck pieces
 
@@ -229,10 +250,22 @@ class Bench:
         return {node: value * factor if node in keep else value for node, value in state.items()}
 
     def next_name(self, label):
-        self.count += 1
-        return f"h{self.count:02d}_{label}"
+        with self.lock:
+            self.count += 1
+            return f"h{self.count:02d}_{label}"
 
     # runs
+
+    def warm_state(self):
+        """Initial levels of the staircase: vout, the stage outputs in proportion, and the rail."""
+        level = (WARM_EFFICIENCY * available_power(self.prf_dbm) * self.rload) ** 0.5
+        state = {"vout": level}
+        stages = [node for node in ("xrect.s1", "xrect.s2") if node in self.rectifier_nodes]
+        for index, node in enumerate(stages, 1):
+            state[node] = level * index / (len(stages) + 1)
+        if "xrect.vneg" in self.rectifier_nodes:
+            state["xrect.vneg"] = WARM_RAIL
+        return state
 
     def staircase_deck(self, name, staircase=STAIRCASE):
         saves = " ".join(f"v({node})" for node in self.nodes) + " v(vstore)"
@@ -245,10 +278,11 @@ class Bench:
                 + staircase_parameters(staircase)
                 + f".param cycle={CYCLE:.9g}\n"
                 + staircase_sources(STARTUP_CODE)
+                + self.initial(self.warm_state())
                 + measures
                 + ".control\nset num_threads=1\n"
                 + f"save {saves}\n"
-                + f"tran {STEP:g} {staircase.stop + staircase.edge:.9g} 0 {STEP:g}\n"
+                + f"tran {self.staircase_step:g} {staircase.stop + staircase.edge:.9g} 0 {self.staircase_step:g}\n"
                 + f"wrdata {name}.txt v(vout) v(vstore)\n.endc\n.end\n")
 
     def staircase(self):
@@ -281,7 +315,7 @@ class Bench:
                 + self.initial(state)
                 + ".control\nset num_threads=1\n"
                 + f"save {' '.join(f'v({node})' for node in saves)} i(vprobe_p) i(vprobe_n)\n"
-                + f"tran {STEP:g} {length:.9g} 0 {STEP:g}\n"
+                + f"tran {self.step:g} {length:.9g} 0 {self.step:g}\n"
                 + "let vdiff = v(rfp) - v(rfn)\n"
                 + "let prect = v(rfp) * i(vprobe_p) + v(rfn) * i(vprobe_n)\n"
                 + f"wrdata {name}.txt v(vout) v(vstore) vdiff prect\n"
@@ -291,8 +325,10 @@ class Bench:
         run_deck(deck, name, self.folder)
         table = read_table(self.folder / f"{name}.txt", ["vout", "vstore", "vdiff", "prect"])
         check_supply(table["t"], table["vstore"], self.vdd)
-        for pair, value in read_stress(self.folder / f"{name}.stress").items():
-            self.stress[pair] = max(value, self.stress.get(pair, value))
+        stress = read_stress(self.folder / f"{name}.stress")
+        with self.lock:
+            for pair, value in stress.items():
+                self.stress[pair] = max(value, self.stress.get(pair, value))
         level = end_level(table["t"], table["vout"], CYCLE, AVERAGE)
         return Run(state["vout"], level, read_state(self.folder / f"{name}.state", self.nodes), table)
 
@@ -301,7 +337,8 @@ class Bench:
         states = {side: self.scaled(state, factor) for side, factor in zip(("below", "above"), SCALES)}
         reason = ""
         for round_ in range(ROUNDS):
-            runs = {side: self.fixed(code, states[side], f"code{code}_{side}{round_}") for side in states}
+            runs = in_parallel({side: (self.fixed, code, states[side], f"code{code}_{side}{round_}")
+                                for side in states})
             below, above = runs["below"], runs["above"]
             level, reason = settled_level((below.start, below.level), (above.start, above.level),
                                           TOLERANCE)
@@ -321,8 +358,10 @@ class Bench:
             states = {}
             for side, run, factor, near, sign in (("below", below, SCALES[0], NEAR[0], 1),
                                                   ("above", above, SCALES[1], NEAR[1], -1)):
+                # a wrong-way run has passed the level, so it restarts just outside its own end;
+                # the 5% of the first round would cost a round of the slow bias tail each time
                 if sign * (run.level - run.start) < -TOLERANCE / 10 * run.start:
-                    states[side] = self.scaled(run.state, factor)
+                    states[side] = self.scaled(run.state, near)
                 elif target is not None and sign * (factor * target - run.level) > 0:
                     reach = min(max(near * target / run.level, REACH[0]), REACH[1])
                     states[side] = self.scaled(run.state, reach)
@@ -330,24 +369,28 @@ class Bench:
                     states[side] = run.state
         raise MeasureError(f"code {code} not settled after {ROUNDS} runs from each side: {reason}")
 
-    def startup(self, code, level):
-        """Time from 0 V on every node to the fraction of the settled level, or None."""
+    def startup_trace(self, code):
+        """vout from 0 V on every rectifier node at code, over the whole start-up run."""
         name = self.next_name(f"startup{code}")
-        target = STARTUP_FRACTION * level
         # the bank's nodes start from its operating point, because at 0 V its drivers pull vstore
-        # off vdd; the run stops a little past the target so the cycle mean has crossed it too
+        # off vdd
         zero = {node: 0.0 for node in self.rectifier_nodes + ["vout"]}
         deck = (self.circuit(f"harvest start-up: code {code} from 0 V")
                 + self.code_sources(code)
                 + self.initial(zero)
                 + ".control\nset num_threads=1\nsave v(vout) v(vstore)\n"
-                + f"stop when v(vout) > {target + 0.02 * level:.6g}\n"
-                + f"tran {STEP:g} {STARTUP_LIMIT:.9g} 0 {STEP:g}\n"
+                + f"tran {self.step:g} {STARTUP_LIMIT:.9g} 0 {self.step:g}\n"
                 + f"wrdata {name}.txt v(vout) v(vstore)\n.endc\n.end\n")
-        run_deck(deck, name, self.folder, stops=True)
+        run_deck(deck, name, self.folder)
         table = read_table(self.folder / f"{name}.txt", ["vout", "vstore"])
         check_supply(table["t"], table["vstore"], self.vdd)
-        return rise_time(table["t"], table["vout"], CYCLE, target)
+        return code, table
+
+    @staticmethod
+    def startup_time(trace, level):
+        """Time from 0 V to the fraction of the settled level, or None where the run ended first."""
+        _, table = trace
+        return rise_time(table["t"], table["vout"], CYCLE, STARTUP_FRACTION * level)
 
     def step(self, first, second, state, target):
         """Time after a step from code first to second until vout stays near target, or None."""
@@ -357,12 +400,24 @@ class Bench:
                 + self.hold(state["vout"])
                 + self.initial(state)
                 + ".control\nset num_threads=1\nsave v(vout) v(vstore)\n"
-                + f"tran {STEP:g} {STEP_RUN:.9g} 0 {STEP:g}\n"
+                + f"tran {self.step:g} {STEP_RUN:.9g} 0 {self.step:g}\n"
                 + f"wrdata {name}.txt v(vout) v(vstore)\n.endc\n.end\n")
         run_deck(deck, name, self.folder)
         table = read_table(self.folder / f"{name}.txt", ["vout", "vstore"])
         check_supply(table["t"], table["vstore"], self.vdd)
         return settle_time(table["t"], table["vout"], CYCLE, STEP_AT, target.low, target.high, BAND)
+
+
+def in_parallel(calls):
+    """Results of independent runs, each a key mapped to (function, arguments), run side by side.
+
+    Every run is one ngspice process of one thread; the first failure is raised once all have ended.
+    """
+    if not calls:
+        return {}
+    with ThreadPoolExecutor(max_workers=len(calls)) as pool:
+        futures = {key: pool.submit(function, *arguments) for key, (function, *arguments) in calls.items()}
+    return {key: future.result() for key, future in futures.items()}
 
 
 def neighbourhood(code):
@@ -375,15 +430,20 @@ def offset_code(best, offset):
     return code if 0 <= code <= 15 else best - offset
 
 
-def settle_codes(bench, extra=()):
+def settle_codes(bench, extra=(), ranked=None):
+    """Best code from settled levels; ranked(bench, code) is called with the staircase's best code."""
     levels, states = bench.staircase()
     print("staircase vout by code: " + " ".join(f"{level:.4f}" for level in levels), file=sys.stderr)
     best = int(np.argmax(levels))
+    if levels[best] < STARTED:
+        raise MeasureError(f"no code started: the highest staircase level is {levels[best]:.4f} V "
+                           f"at code {best}, below {STARTED:g} V")
+    if ranked is not None:
+        ranked(bench, best)
     details = {}
     for _ in range(SHIFTS + 1):
-        for code in neighbourhood(best):
-            if code not in details:
-                details[code] = bench.settle(code, states[code])
+        details.update(in_parallel({code: (bench.settle, code, states[code])
+                                    for code in neighbourhood(best) if code not in details}))
         top = max(neighbourhood(best), key=lambda code: (details[code].level, code == best))
         if top == best:
             break
@@ -391,21 +451,19 @@ def settle_codes(bench, extra=()):
         best = top
     else:
         raise MeasureError(f"the best settled code still moved after {SHIFTS} shifts")
-    for offset in extra:
-        code = offset_code(best, offset)
-        if code not in details:
-            details[code] = bench.settle(code, states[code])
+    extra_codes = {offset_code(best, offset) for offset in extra} - set(details)
+    details.update(in_parallel({code: (bench.settle, code, states[code]) for code in extra_codes}))
     return best, details, levels
 
 
-def settle_best(folder, header, netlist, prf_dbm, rload, vdd, extra=()):
+def settle_best(folder, header, netlist, prf_dbm, rload, vdd, extra=(), step=STEP, ranked=None):
     """Best code from settled levels, with the level and end state of each settled code.
 
     states[code] maps every rectifier node (by its name under xrect.) and vout to its voltage at
     the end of the run whose level is reported.
     """
-    bench = Bench(folder, header, netlist, prf_dbm, rload, vdd)
-    best, details, ranking = settle_codes(bench, extra)
+    bench = Bench(folder, header, netlist, prf_dbm, rload, vdd, step)
+    best, details, ranking = settle_codes(bench, extra, ranked)
     keep = bench.rectifier_nodes + ["vout"]
     return Settled(best=best,
                    levels={code: detail.level for code, detail in details.items()},
@@ -432,15 +490,25 @@ def harvest_figures(settled, bench):
     }
 
 
-def timed_figures(settled, bench):
-    """startup_us and settle_ns, each None where the run ended before the event."""
+def timed_figures(settled, bench, early=None):
+    """startup_us and settle_ns, each None where the run ended before the event.
+
+    early is a start-up run begun at the staircase's best code while the levels settled; it
+    counts only where that code is the settled best.
+    """
     best = settled.best
     neighbour = best - 1 if best > 0 else best + 1
-    figures = {}
-    startup = bench.startup(best, settled.levels[best])
-    figures["startup_us"] = None if startup is None else startup * 1e6
-    toward = bench.step(neighbour, best, settled.details[neighbour].state, settled.details[best])
-    away = bench.step(best, neighbour, settled.details[best].state, settled.details[neighbour])
+    calls = {
+        "toward": (bench.step, neighbour, best, settled.details[neighbour].state, settled.details[best]),
+        "away": (bench.step, best, neighbour, settled.details[best].state, settled.details[neighbour]),
+    }
+    if early is None or early.result()[0] != best:
+        calls["startup"] = (bench.startup_trace, best)
+    runs = in_parallel(calls)
+    trace = runs["startup"] if "startup" in runs else early.result()
+    startup = bench.startup_time(trace, settled.levels[best])
+    toward, away = runs["toward"], runs["away"]
+    figures = {"startup_us": None if startup is None else startup * 1e6}
     figures["settle_ns"] = None if None in (toward, away) else max(toward, away) * 1e9
     print(f"settle after a step toward code {best}: {toward}, away: {away} s", file=sys.stderr)
     return figures
@@ -461,15 +529,28 @@ def main():
     if not folder:
         raise MeasureError("SIGNOFF_DIR is not set")
     prf_dbm = environment_number("SIGNOFF_PRF_DBM")
-    settled = settle_best(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                          prf_dbm, environment_number("SIGNOFF_RLOAD"), environment_number("SIGNOFF_VDD"))
+    early = {}
+    with ThreadPoolExecutor(max_workers=1) as pool:
+
+        # the start-up run is the longest, so it starts at the staircase's best code at once
+        def ranked(bench, code):
+            early["run"] = pool.submit(bench.startup_trace, code)
+
+        settled = settle_best(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                              prf_dbm, environment_number("SIGNOFF_RLOAD"),
+                              environment_number("SIGNOFF_VDD"),
+                              ranked=ranked if prf_dbm == TIMED_DBM else None)
+        main_figures(settled, prf_dbm, early.get("run"))
+
+
+def main_figures(settled, prf_dbm, early):
     bench = settled.bench
     for code in sorted(settled.details):
         detail = settled.details[code]
         print(f"settled code {code}: {detail.low:.5f} to {detail.high:.5f} V", file=sys.stderr)
     figures = harvest_figures(settled, bench)
     if prf_dbm == TIMED_DBM:
-        timed = timed_figures(settled, bench)
+        timed = timed_figures(settled, bench, early)
         # a start-up slower than the run leaves startup_us unprinted, so its row fails as unmeasured
         if timed["startup_us"] is None:
             print(f"startup_us not measured: vout did not reach {100 * STARTUP_FRACTION:g}% of its "

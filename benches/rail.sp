@@ -23,15 +23,16 @@ rbit3 bit3 b3 1k
 
 .control
 save v(xrect.vneg)
-tran 0.1n 20u 0 0.1n uic
+* at 0.1 ns and 50 ps the pump reads deeper than at 25 ps and 12.5 ps, which agree within 5%
+tran 25p 12u 0 25p uic
 
 * level over the last 100 ns against the same window 1 us earlier
-meas tran level avg v(xrect.vneg) from=19.9u to=20u
-meas tran earlier avg v(xrect.vneg) from=18.9u to=19u
+meas tran level avg v(xrect.vneg) from=11.9u to=12u
+meas tran earlier avg v(xrect.vneg) from=10.9u to=11u
 let drift = abs(level - earlier)
 let limit = 0.01 * abs(level)
 if drift > limit
-  echo "rail not settled: $&level V at 20 us, $&earlier V 1 us before"
+  echo "rail not settled: $&level V at 12 us, $&earlier V 1 us before"
 else
   let target = 0.9 * level
   meas tran t90 when v(xrect.vneg)=$&target cross=1

@@ -20,6 +20,9 @@ PRF_DBM = -15
 RLOAD = 100e3
 PERIOD = 1e-6
 RELEASE = 20e-9
+# the whole circuit runs at 50 ps, twice the harvest bench's step, because at 25 ps it would take
+# about half an hour a corner; it settles its start state at the same step, where the output reads
+# about 15% low (whole-circuit design notes)
 STEP = 50e-12
 SHARES = ("rect", "bank", "samplers", "cmp", "logic")
 
@@ -170,7 +173,7 @@ def main():
     offset = int(os.environ.get("SEARCH_START_OFFSET", "-1"))
     shift_mv = float(os.environ.get("SEARCH_CMP_SHIFT_MV", "0"))
 
-    settled = settle_best(folder, header, netlist, PRF_DBM, RLOAD, vdd, extra=[offset])
+    settled = settle_best(folder, header, netlist, PRF_DBM, RLOAD, vdd, extra=[offset], step=STEP)
     start = start_code(settled.best, offset)
     edges = edges_for(offset)
     if shift_mv:

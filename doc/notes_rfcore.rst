@@ -848,3 +848,123 @@ ss_cold in plain ngspice. The scratch start-up runs of the rectifier and bank to
 20 us at tt, 130 s at ss_cold and 96 s for 15 us at ff_hot, all rectifier nodes saved. The rail
 adds ten MOS, fourteen MIM capacitors and eight poly resistors, and each stage has one replica
 and four poly resistors more and two clamp devices and one MIM capacitor less than in attempt 3.
+
+Leakage with the RF stopped
+---------------------------
+
+With the RF removed and vout held at 1.0 V the rectifier has one DC state, so the current that
+the leakage bench reads once the transient has settled equals the operating point with the RF
+absent. Every figure below comes from ``signoff sim signoff/coorec.toml leakage --corner C`` and
+is at 85 C, as the row sets it.
+
+.. list-table:: Leakage bench, current into vout (nA)
+   :header-rows: 1
+
+   * - Corner
+     - ileak_na
+     - ileak_op_na
+     - ileak_sym_na
+     - Settled after
+     - CPU
+   * - tt
+     - 1.095
+     - 1.095
+     - 1.095
+     - 55 ms
+     - 176 s
+   * - ss_cold
+     - 0.785
+     - 0.785
+     - 0.785
+     - 3.5 s
+     - 209 s
+   * - ff_hot
+     - 1.825
+     - 1.823
+     - 1.821
+     - 14 ms
+     - 202 s
+
+"Settled after" is the time with no RF at which three successive readings first agreed. The
+two RF-stop phases read the same within 0.01% at every corner. The RF part runs at the benches'
+50 ps maximum step and the relaxation runs at 1/200 of each run. At tt the figure read 1.0942 nA
+with a relaxation step of 1/800 and 1.0945 nA with the RF part at 25 ps, against 1.0949 nA.
+
+Nearly all of the current flows through the PMOS bias chain of stage 3. An operating point at
+ff_hot with zero-volt probes (scratch deck, plain ngspice) put 1.68 nA of 1.83 nA into the
+rectifier and 78 pA into each sampler. The diode-connected M7 of stage 3 carries 1.63 nA from
+vout through R5 and R6 to vneg, which passes it on through the chains of the lower stages to s1
+and the NMOS pair of stage 1. The main devices carry about 20 pA each. M3 of the reference
+conducts nothing, because with vout held at 1.0 V the bias chains keep vneg above +0.68 V at tt
+even while the RF is present, so the reference stays off through the whole bench. The row and the 120 nA budget of the rectifier are met with wide margin.
+
+After the RF stops every rectifier node relaxes through subthreshold current, and the slowest
+ones take tens of milliseconds (scratch continuation at tt from the state 250 ns after the edge,
+plain ngspice):
+
+.. list-table:: Relaxation at tt with the RF stopped
+   :header-rows: 1
+
+   * - Node
+     - After the ring-down (V)
+     - Settled (V)
+     - 63% of the change
+     - Within 1 mV
+   * - x3.a (stage 3)
+     - 0.854
+     - 1.000
+     - 1.6 us
+     - 28 us
+   * - vneg
+     - 0.707
+     - 0.868
+     - 68 us
+     - 1.5 ms
+   * - pb of stages 1 and 3
+     - 0.747, 0.763
+     - 0.867, 0.872
+     - 108 us
+     - 1.5 ms
+   * - s2
+     - 0.661
+     - 0.872
+     - 168 us
+     - 36 ms
+   * - s1
+     - 0.473
+     - 0.799
+     - 188 us
+     - 44 ms
+   * - nb of stage 2
+     - 0.817
+     - 0.837
+     - 32 ms
+     - 72 ms
+
+At tt the current falls from 50 nA at the ring-down to within 1% of 1.095 nA after about
+3 ms, and at ff_hot within about 1 ms. At ss_cold it dips to 0.70 nA near 3 ms and reaches 0.785 nA only after about
+200 ms, while s2 and nb of stage 2 still move.
+
+**Leakage reading set by trapezoidal ringing.** The earlier bench compared 1 us means 10 us
+apart at the end of a 30 us tail, run at a 10 ns maximum step with trapezoidal integration. i(vhold) swung from point to point by
+about 10.7 uA at tt, 134 uA at ss_cold and 270 nA at ff_hot around means of a few nA, so its
+1 us window means and the 258 nA it printed at ss_cold came from the integration. The same deck
+with Gear integration read 0.79 nA at 30 us at ss_cold with a spread of 0.1% (plain ngspice).
+The relaxation runs now use Gear integration.
+
+**Tail far longer than the run.** Without the ringing the current 28 us after the ring-down was
+still four times its settled value at tt (4.4 nA). The bench now continues from the end state of
+every node with no RF, in runs of 10 us, 40 us, 160 us and so on, and reads the mean current over
+the last quarter of each run. Three successive readings within 1% of the last count as settled,
+and after twelve runs (56 s with no RF) the bench fails.
+
+**Two agreeing readings stopped in the dip at ss_cold.** With two readings the ss_cold run
+stopped at 0.708 nA after 13.7 ms, 0.94% from the reading before, while the operating point gave
+0.785 nA. The bench compares the settled figure with the operating point and fails beyond 2%,
+which caught it. With three readings the same corner settles at 0.785 nA. The operating point
+itself counts only when ngspice reached it by iteration, so a log that shows a transient
+operating point, a singular matrix or no convergence fails the bench.
+
+The bench takes 98 s to 118 s of wall time with the two RF-stop phases side by side, against the
+1 min of the CPU budget. The two 2.25 us RF runs at 50 ps take about 120 s of CPU, and each
+relaxation run a few seconds.

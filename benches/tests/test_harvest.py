@@ -282,3 +282,101 @@ def test_fixed_run_fails_when_vstore_starts_low(tmp_path, monkeypatch):
     monkeypatch.setattr(harvest, "run_deck", fake_run)
     with pytest.raises(MeasureError, match="vstore starts"):
         test_bench.fixed(8, {node: 0.1 for node in test_bench.nodes}, "low")
+
+
+# warm start of the staircase
+
+@pytest.mark.parametrize("prf_dbm, rload, level", [(-15, 100e3, 0.7953), (-5, 10e3, 0.7953),
+                                                   (-20, 100e3, 0.4472)])
+def test_staircase_starts_warm(tmp_path, prf_dbm, rload, level):
+    test_bench = bench(tmp_path, prf_dbm, rload)
+    warm = test_bench.warm_state()
+    assert warm["vout"] == pytest.approx(level, rel=1e-3)
+    deck = test_bench.staircase_deck("stair")
+    ic = dict(re.findall(r"^\.ic v\(([\w.]+)\)=(\S+)$", deck, re.MULTILINE))
+    assert float(ic["vout"]) == pytest.approx(level, rel=1e-3)
+    stages = sorted(node for node in ic if re.fullmatch(r"xrect\.s\d", node))
+    assert stages, "no stage output is started warm"
+    values = [float(ic[node]) for node in stages]
+    assert values == sorted(values) and 0 < values[0] and values[-1] < float(ic["vout"])
+    assert ("xrect.vneg" in ic) == ("xrect.vneg" in test_bench.rectifier_nodes)
+    assert all(float(value) < 0 for node, value in ic.items() if node == "xrect.vneg")
+    assert " uic" not in deck
+
+
+@pytest.mark.parametrize("step, staircase_step", [(25e-12, 50e-12), (50e-12, 50e-12), (100e-12, 100e-12)])
+def test_runs_at_the_bench_step(tmp_path, monkeypatch, step, staircase_step):
+    test_bench = Bench(tmp_path, tmp_path / "header.spice", CELLS, -15, 100e3, 1.8, step)
+    line = next(line for line in test_bench.staircase_deck("stair").splitlines() if line.startswith("tran "))
+    fields = line.split()
+    assert float(fields[1]) == float(fields[4]) == staircase_step
+    decks = []
+    monkeypatch.setattr(harvest, "run_deck", lambda text, name, folder, stops=False: decks.append(text))
+    with pytest.raises(MeasureError):
+        test_bench.fixed(8, {"vout": 0.4}, "fixed")
+    fields = next(line for line in decks[0].splitlines() if line.startswith("tran ")).split()
+    assert float(fields[1]) == float(fields[4]) == step
+
+
+def test_settle_codes_fail_when_no_code_started(tmp_path, monkeypatch):
+    test_bench, model = model_bench(tmp_path, monkeypatch, [0.2] * 16, 0.1e-6,
+                                    staircase_levels=[0.01] * 8 + [0.04] + [0.02] * 7)
+    with pytest.raises(MeasureError, match="no code started"):
+        settle_codes(test_bench)
+    assert model.runs == []
+
+
+# start-up and step timing
+
+class TimedModel:
+    """Start-up as one time constant from 0 V; steps that settle after a fixed time."""
+
+    def __init__(self, tau, settle=200e-9):
+        self.tau = tau
+        self.settle = settle
+        self.startups = []
+
+    def startup_trace(self, code):
+        self.startups.append(code)
+        t = np.linspace(0, harvest.STARTUP_LIMIT, 20001)
+        return code, {"t": t, "vout": 0.5 * (1 - np.exp(-t / self.tau))}
+
+    def step(self, first, second, state, target):
+        return self.settle
+
+
+class Finished:
+    def __init__(self, value):
+        self.value = value
+
+    def result(self):
+        return self.value
+
+
+def timed_bench(tmp_path, monkeypatch, model):
+    test_bench = bench(tmp_path)
+    monkeypatch.setattr(test_bench, "startup_trace", model.startup_trace)
+    monkeypatch.setattr(test_bench, "step", model.step)
+    levels = {7: 0.48, 8: 0.5, 9: 0.49}
+    details = {code: Level(code, level, level, level, {"vout": level}, None) for code, level in levels.items()}
+    settled = Settled(best=8, levels=levels, states={}, codes=[7, 8, 9], details=details)
+    return test_bench, settled
+
+
+@pytest.mark.parametrize("early_code, reruns", [(8, []), (11, [8]), (None, [8])])
+def test_startup_uses_the_early_run_only_at_the_best_code(tmp_path, monkeypatch, early_code, reruns):
+    model = TimedModel(1e-6)
+    test_bench, settled = timed_bench(tmp_path, monkeypatch, model)
+    early = None if early_code is None else Finished(model.startup_trace(early_code))
+    model.startups.clear()
+    figures = harvest.timed_figures(settled, test_bench, early)
+    assert model.startups == reruns
+    assert figures["startup_us"] == pytest.approx(np.log(10), abs=0.01)
+    assert figures["settle_ns"] == pytest.approx(200)
+
+
+def test_startup_slower_than_the_run_is_not_measured(tmp_path, monkeypatch):
+    model = TimedModel(harvest.STARTUP_LIMIT)
+    test_bench, settled = timed_bench(tmp_path, monkeypatch, model)
+    figures = harvest.timed_figures(settled, test_bench, None)
+    assert figures["startup_us"] is None
