@@ -30,7 +30,7 @@ CYCLE = 1 / FREQUENCY
 STEP = 25e-12
 
 # staircase steps and every run end on whole rf cycles, so every mean is over whole cycles
-STAIRCASE = Staircase(start=800 * CYCLE, hold=160 * CYCLE, window=32 * CYCLE)
+STAIRCASE = Staircase(start=800 * CYCLE, hold=160 * CYCLE, window=32 * CYCLE, passes=2)
 STARTUP_CODE = 8
 
 # the staircase starts warm, from the output at 20% efficiency and the rail near its working
@@ -271,13 +271,14 @@ class Bench:
         saves = " ".join(f"v({node})" for node in self.nodes) + " v(vstore)"
         # each state is the mean over the last rf cycle of the step, so the coupling capacitors
         # keep their dc charge when a run starts from it with the source at zero
-        measures = "".join(f".meas tran st{code}_{index} avg v({node}) from={{start+{code + 1}*hold-cycle}} "
-                           f"to={{start+{code + 1}*hold}}\n"
+        last = 16 * (staircase.passes - 1)
+        measures = "".join(f".meas tran st{code}_{index} avg v({node}) "
+                           f"from={{start+{last + code + 1}*hold-cycle}} to={{start+{last + code + 1}*hold}}\n"
                            for code in range(16) for index, node in enumerate(self.nodes))
         return (self.circuit("harvest staircase: start-up code, then codes 0 to 15")
                 + staircase_parameters(staircase)
                 + f".param cycle={CYCLE:.9g}\n"
-                + staircase_sources(STARTUP_CODE)
+                + staircase_sources(STARTUP_CODE, staircase.passes)
                 + self.initial(self.warm_state())
                 + measures
                 + ".control\nset num_threads=1\n"

@@ -9,13 +9,19 @@ from measure import MeasureError
 
 @dataclass(frozen=True)
 class Staircase:
+    """Start-up code until start, then codes 0 to 15 one each hold, swept passes times.
+
+    Only the last pass is read, so the earlier ones carry off the warm start.
+    """
     start: float
     hold: float
     window: float
     edge: float = 5e-9
+    passes: int = 2
 
     def ends(self):
-        return [self.start + (code + 1) * self.hold for code in range(16)]
+        first = self.start + 16 * (self.passes - 1) * self.hold
+        return [first + (code + 1) * self.hold for code in range(16)]
 
     @property
     def stop(self):
@@ -32,7 +38,7 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
-PARAMETERS = ("start", "hold", "window", "edge")
+PARAMETERS = ("start", "hold", "window", "edge", "passes")
 
 
 def from_deck(text):
@@ -44,9 +50,12 @@ def from_deck(text):
             missing = [name for name in PARAMETERS if name not in values]
             if missing:
                 raise MeasureError(f"staircase parameter {missing[0]} missing")
-            staircase = Staircase(*(spice_number(values[name]) for name in PARAMETERS))
+            numbers = [spice_number(values[name]) for name in PARAMETERS]
+            if numbers[-1] != int(numbers[-1]):
+                raise MeasureError(f"staircase passes {values['passes']!r} is not a whole number")
+            staircase = Staircase(*numbers[:-1], int(numbers[-1]))
             if not (staircase.hold > staircase.window > 0 and staircase.start > 0
-                    and 0 < staircase.edge < staircase.hold):
+                    and 0 < staircase.edge < staircase.hold and staircase.passes >= 1):
                 raise MeasureError(f"staircase parameters out of order: {staircase}")
             return staircase
     raise MeasureError("no staircase parameters in the deck")
@@ -54,11 +63,12 @@ def from_deck(text):
 
 def staircase_parameters(staircase):
     return (f".param start={staircase.start:.9g} hold={staircase.hold:.9g} "
-            f"window={staircase.window:.9g} edge={staircase.edge:.9g}\n")
+            f"window={staircase.window:.9g} edge={staircase.edge:.9g} passes={staircase.passes}\n")
 
 
-def staircase_sources(startup_code=8):
-    """Bank bits through 1 kohm: startup_code until start, then codes 0 to 15, one each hold."""
+def staircase_sources(startup_code=8, passes=2):
+    """Bank bits through 1 kohm: startup_code until start, then codes 0 to 15, one each hold,
+    passes times."""
     lines = []
     for bit in range(3):
         if startup_code >> bit & 1:
@@ -67,8 +77,12 @@ def staircase_sources(startup_code=8):
         lines.append(f"vbit{bit} bit{bit} 0 pulse(0 {{vdd}} {{start+{width}*hold}} {{edge}} {{edge}} "
                      f"{{{width}*hold-edge}} {{{2 * width}*hold}})\n")
     first = "{vdd}" if startup_code >> 3 & 1 else "0"
-    lines.append(f"vbit3 bit3 0 pwl(0 {first} {{start}} {first} {{start+edge}} 0 {{start+8*hold}} 0 "
-                 "{start+8*hold+edge} {vdd})\n")
+    points = [f"0 {first}", f"{{start}} {first}"]
+    for sweep in range(passes):
+        low, high = 16 * sweep, 16 * sweep + 8
+        points += [f"{{start+{low}*hold+edge}} 0", f"{{start+{high}*hold}} 0",
+                   f"{{start+{high}*hold+edge}} {{vdd}}", f"{{start+{high + 8}*hold}} {{vdd}}"]
+    lines.append(f"vbit3 bit3 0 pwl({' '.join(points)})\n")
     lines += [f"rbit{bit} bit{bit} b{bit} 1k\n" for bit in range(4)]
     return "".join(lines)
 

@@ -52,16 +52,24 @@ def code_at(deck, when, vdd=1.8):
     return code
 
 
-@pytest.mark.parametrize("staircase", [STAIRCASE, Staircase(3e-6, 0.4e-6, 0.1e-6, 5e-9)])
+@pytest.mark.parametrize("staircase", [STAIRCASE, Staircase(3e-6, 0.4e-6, 0.1e-6, 5e-9, 1),
+                                       Staircase(3e-6, 0.4e-6, 0.1e-6, 5e-9, 3)])
 def test_staircase_timing_comes_from_the_deck(tmp_path, staircase):
     deck = bench(tmp_path).staircase_deck("stair", staircase)
     assert from_deck(deck) == staircase
     assert code_at(deck, staircase.start / 2) == STARTUP_CODE
+    for sweep in range(staircase.passes):
+        for code in range(16):
+            end = staircase.start + (16 * sweep + code + 1) * staircase.hold
+            assert code_at(deck, end - staircase.window / 2) == code
+    last = 16 * (staircase.passes - 1)
+    assert staircase.ends()[0] == pytest.approx(staircase.start + (last + 1) * staircase.hold)
     for code, end in enumerate(staircase.ends()):
         assert code_at(deck, end - staircase.window / 2) == code
     states = re.findall(r"\.meas tran st(\d+)_0 avg \S+ from=\{start\+(\d+)\*hold-cycle\} "
                         r"to=\{start\+(\d+)\*hold\}", deck)
-    assert [tuple(map(int, state)) for state in states] == [(code, code + 1, code + 1) for code in range(16)]
+    assert [tuple(map(int, state)) for state in states] == [(code, last + code + 1, last + code + 1)
+                                                          for code in range(16)]
     assert f".param cycle={CYCLE:.9g}" in deck
 
 
@@ -71,9 +79,11 @@ def test_staircase_ends_on_whole_cycles():
     assert harvest.APPROACH / CYCLE == pytest.approx(round(harvest.APPROACH / CYCLE))
 
 
-@pytest.mark.parametrize("line", [".param start=2u hold=0.5u window=0.1u",
-                                  ".param start=2u hold=0.5u window=0.6u edge=5n",
-                                  ".param start=2u hold=0.5x window=0.1u edge=5n"])
+@pytest.mark.parametrize("line", [".param start=2u hold=0.5u window=0.1u edge=5n",
+                                  ".param start=2u hold=0.5u window=0.6u edge=5n passes=2",
+                                  ".param start=2u hold=0.5x window=0.1u edge=5n passes=2",
+                                  ".param start=2u hold=0.5u window=0.1u edge=5n passes=1.5",
+                                  ".param start=2u hold=0.5u window=0.1u edge=5n passes=0"])
 def test_staircase_parameters_garbled(line):
     with pytest.raises(MeasureError):
         from_deck(f"* deck\n{line}\n")
