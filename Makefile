@@ -8,7 +8,7 @@ export TMPDIR := /tmp
 LEAVES := rectifier cap_bank sample_hold comparator
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/search_logic.spice
 
-.PHONY: all netlists sim test unit far-start offset-search crossings clean
+.PHONY: all netlists sim test unit far-start offset-search crossings startup clean
 
 all: netlists
 
@@ -64,6 +64,14 @@ offset-search: netlists
 	  echo "== search with the comparator shifted by $$shift mV at tt"; \
 	  SEARCH_CMP_SHIFT_MV=$$shift signoff sim signoff/coorec.toml search --corner tt \
 	    --out build/signoff/offset$$sign.tt || true; \
+	done
+
+# harvest at -15 dBm with its start-up run from 0 V as long as the row's 50 us, outside CI
+startup: netlists
+	@for corner in tt ss_cold ff_hot; do \
+	  echo "== start-up over 50 us at $$corner"; \
+	  HARVEST_STARTUP_CYCLES=40000 signoff sim signoff/coorec.toml harvest --corner $$corner \
+	    --at prf_dbm=-15 --at rload=100000 --out build/signoff/startup.$$corner || true; \
 	done
 
 # each block's shortest bench at the crossings of the ranges, outside CI

@@ -8,29 +8,34 @@ vsup sup 0 {vdd}
 rsup sup vstore 10
 vclk clk_src 0 pulse(0 {vdd} 0 5n 5n 495n 1u)
 rclk clk_src clk 100
-vbest best_src 0 pulse(0 {vdd} 200n 5n 5n 295n 1u)
-rbest best_src trk_best 100
 vnow now_src 0 pulse({vdd} 0 1000n 5n 5n 495n 1u)
 rnow now_src trk_now 100
+
+* hold_best tracks from the decision to the falling edge, as sample_best does after a rise
+xbest_and done ready 0 0 vstore vstore best_src sky130_fd_sc_hd__and2_1
+rbest best_src trk_best 100
 
 * vout through the rectifier's output resistance onto 2 pF and the 100 kohm load.
 * rout is the load line of build/netlist/rectifier.spice at tt, -15 dBm, code 8: 0.622 V
 * into 100 kohm and 1.356 V into 10 Mohm after 12 us, still rising, so 118 kohm or more.
 .param rout=120k rload=100k gain={(rout+rload)/rload}
-vsrc src 0 pwl(0 {gain*l0} 600n {gain*l0} 605n {gain*(l0+s0)}
-+ 1100n {gain*(l0+s0)} 1105n {gain*l1} 1600n {gain*l1} 1605n {gain*(l1+s1)}
-+ 2100n {gain*(l1+s1)} 2105n {gain*l2} 2600n {gain*l2} 2605n {gain*(l2+s2)}
-+ 3100n {gain*(l2+s2)} 3105n {gain*l3} 3600n {gain*l3} 3605n {gain*(l3+s3)})
+
+* each level takes two clocks: hold_now holds it at 1 us, hold_best at 1.5 us, the step
+* comes at 1.6 us and the comparison at 2 us after the level's start
+vsrc src 0 pwl(0 {gain*l0} 1600n {gain*l0} 1605n {gain*(l0+s0)}
++ 2100n {gain*(l0+s0)} 2105n {gain*l1} 3600n {gain*l1} 3605n {gain*(l1+s1)}
++ 4100n {gain*(l1+s1)} 4105n {gain*l2} 5600n {gain*l2} 5605n {gain*(l2+s2)}
++ 6100n {gain*(l2+s2)} 6105n {gain*l3} 7600n {gain*l3} 7605n {gain*(l3+s3)})
 rsrc src vout {rout}
 cout vout 0 2p
 rload vout 0 {rload}
 
-* the jumps between levels are forced through a bench switch after each decision and
-* before hold_best reconnects, because through rout alone they would still be settling
-* when hold_best holds. The sampler droops are left to rout.
-vpreset preset 0 pwl(0 {l0} 1090n {l0} 1095n {l1} 2090n {l1} 2095n {l2} 3090n {l2} 3095n {l3})
-vforce force 0 pwl(0 0 1100n 0 1101n 1 1180n 1 1181n 0 2100n 0 2101n 1 2180n 1 2181n 0
-+ 3100n 0 3101n 1 3180n 1 3181n 0)
+* the jumps between levels are forced through a bench switch right after each comparison,
+* because through rout alone they would still be settling a clock later. Every sampler dip
+* that the next comparison sees comes after the switch opens and is left to rout.
+vpreset preset 0 pwl(0 {l0} 2090n {l0} 2095n {l1} 4090n {l1} 4095n {l2} 6090n {l2} 6095n {l3})
+vforce force 0 pwl(0 0 2100n 0 2101n 1 2180n 1 2181n 0 4100n 0 4101n 1 4180n 1 4181n 0
++ 6100n 0 6101n 1 6180n 1 6181n 0)
 sforce preset vout force 0 force_switch
 .model force_switch sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
@@ -42,11 +47,25 @@ xcmp inp inn clk up done ready vstore 0 comparator
 xload1 up done 0 0 vstore vstore load1 sky130_fd_sc_hd__nand2_1
 xload2 0 ready 0 0 vstore vstore load2 sky130_fd_sc_hd__nand2b_1
 
-* tick forces steps of tens of ps while clk is high and done low, because the latch
+* tick forces steps of tens of ps from the firing until done, because the latch
 * regenerates in tens of ps and longer steps leave it ringing at its balance point
-btick 0 tick i = u(v(clk) - 0.9) * u(0.9 - v(done)) * sin(12.566e9*time) * 1m
+btick 0 tick i = u(0.9 - v(xcmp.fb)) * u(0.9 - v(done)) * sin(12.566e9*time) * 1m
 ctick tick 0 1p
 rtick tick 0 1k
+
+* tick2 keeps steps near 0.2 ns for 22 ns after each clock edge and 11 ns after done rises,
+* where the samplers hold, switch their halves and reconnect; at a 1 ns step the charge on
+* the floating halves moved the offset at ff_hot by up to 3.6 mV referred to vout
+bclk_copy clk_copy 0 v = v(clk)
+rclk_lag clk_copy clk_lag 10k
+cclk_lag clk_lag 0 1p
+bdone_copy done_copy 0 v = v(done)
+rdone_lag done_copy done_lag 5k
+cdone_lag done_lag 0 1p
+btick2 0 tick2 i = (u(0.9 - v(clk)) * u(v(clk_lag) - 0.2) + u(v(clk) - 0.9) * u(v(clk) - v(clk_lag) - 0.2)
++ + u(v(done) - 0.9) * u(v(done) - v(done_lag) - 0.2)) * sin(1.5708e9*time) * 1m
+ctick2 tick2 0 1p
+rtick2 tick2 0 1k
 
 * sharing errors of a few tenths of a mV matter here
 .option reltol=1e-4
@@ -66,7 +85,7 @@ foreach sign 1 -1
   alterparam s2 = $&step
   alterparam s3 = $&step
   reset
-  tran 0.1n 4.7u 0 1n
+  tran 0.1n 8.7u 0 1n
   meas tran rail find v(vstore) at=100n
   let half = rail / 2
   set half = $&half
@@ -78,7 +97,7 @@ foreach sign 1 -1
   let wrong = $wrong
   let k = 0
   foreach level $levels
-    let tfrom = k * 1u + 1000n
+    let tfrom = k * 2u + 2000n
     let tread = tfrom + 480n
     let tlate = tfrom + 600n
     let tfire = 0
@@ -156,11 +175,11 @@ repeat 4
   alterparam s2 = $m2
   alterparam s3 = $m3
   reset
-  tran 0.1n 4.7u 0 1n
-  meas tran up0 find v(up) at=1480n
-  meas tran up1 find v(up) at=2480n
-  meas tran up2 find v(up) at=3480n
-  meas tran up3 find v(up) at=4480n
+  tran 0.1n 8.7u 0 1n
+  meas tran up0 find v(up) at=2480n
+  meas tran up1 find v(up) at=4480n
+  meas tran up2 find v(up) at=6480n
+  meas tran up3 find v(up) at=8480n
   if up0 > $half
     set hi0 = $m0
   else

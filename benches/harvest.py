@@ -24,9 +24,8 @@ ROOT = Path(__file__).resolve().parents[1]
 
 FREQUENCY = 800e6
 CYCLE = 1 / FREQUENCY
-# the trapezoidal rule's error falls about fourfold with each halving of the step: at 50 ps the
-# settled output reads about 15% low and the rail pumps too hard, at 25 ps both are within about
-# 5% of 12.5 ps (whole-circuit design notes)
+# at tt the settled output reads 1.7% high at 50 ps and 0.9% high at 25 ps against the limit of
+# shorter steps (whole-circuit design notes)
 STEP = 25e-12
 
 # staircase steps and every run end on whole rf cycles, so every mean is over whole cycles
@@ -34,13 +33,13 @@ STAIRCASE = Staircase(start=800 * CYCLE, hold=160 * CYCLE, window=32 * CYCLE, pa
 STARTUP_CODE = 8
 
 # the staircase starts warm, from the output at 20% efficiency and the rail near its working
-# level, because at 25 ps the rectifier takes 10 us or more to start from 0 V at tt; the start-up
-# from 0 V is its own run
+# level, because from 0 V the rectifier starts only once the rail has passed about -0.2 V, which
+# takes microseconds; the start-up from 0 V is its own run
 WARM_EFFICIENCY = 0.2
 WARM_RAIL = -0.2
 
-# the staircase only ranks the codes, and a 50 ps step reads every code low by a similar fraction,
-# so it runs at 50 ps whatever the bench's step; below this level no code has started
+# the staircase only ranks the codes, and a 50 ps step reads every code high by a similar fraction,
+# so it runs at 50 ps whatever the bench's step; below STARTED no code has started
 STAIRCASE_STEP = 50e-12
 STARTED = 0.05
 
@@ -62,7 +61,7 @@ TOLERANCE = 0.01
 TIMED_DBM = -15
 STARTUP_FRACTION = 0.9
 # a start-up from 0 V at 25 ps costs about a CPU minute a microsecond, so the bench's run covers
-# 12 us of the row's 50 us and a longer start-up is reported as not measured (make startup runs 50 us)
+# 12 us of the row's 50 us and a longer start-up is reported as not measured
 STARTUP_LIMIT = int(os.environ.get("HARVEST_STARTUP_CYCLES", "9600")) * CYCLE
 STEP_AT = 128 * CYCLE
 STEP_RUN = 640 * CYCLE

@@ -23,7 +23,7 @@ rbit3 bit3 b3 1k
 
 .control
 save v(xrect.vneg)
-* at 0.1 ns and 50 ps the pump reads deeper than at 25 ps and 12.5 ps, which agree within 5%
+* at a 0.1 ns step the rail read -0.242 V at tt against -0.203 V at 25 ps
 tran 25p 12u 0 25p uic
 
 * level over the last 100 ns against the same window 1 us earlier

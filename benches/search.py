@@ -22,7 +22,7 @@ PERIOD = 1e-6
 RELEASE = 20e-9
 # the whole circuit runs at 50 ps, twice the harvest bench's step, because at 25 ps it would take
 # about half an hour a corner; it settles its start state at the same step, where the output reads
-# about 15% low (whole-circuit design notes)
+# about 2% high (whole-circuit design notes)
 STEP = 50e-12
 SHARES = ("rect", "bank", "samplers", "cmp", "logic")
 

@@ -13,21 +13,21 @@ kicked back by the input pair is common mode.
 sample_hold
 -----------
 
-While trk is high the transmission gate connects ``in`` to the hold
-capacitor, and the share capacitor (``out``) is held at vss by a stacked
-reset. When trk falls the gate opens within four gate delays. A res_high_po
-and MIM delay of about 15 ns at tt then releases the reset, and the share
-switch joins the two capacitors, so ``out`` settles at half of the held
-level. When trk rises the share switch opens at once, and the gate and the
-reset close only after the delay. The late gate turn-on matters in the
-search, where hold_now starts to track at the same falling edge at which
-hold_best holds. A hold capacitor at half the level draws about
-Chold x vout / 2 from vout when its gate closes, and the delay keeps that
-dip out of hold_best.
-
-The middle of the reset stack is lifted to vstore while the sampler holds, so
-the upper reset device sits at a negative gate-source voltage and the share
-node does not droop towards vss.
+The held level sits on two equal MIM capacitors, Ctop and Cbot. While trk
+is high the transmission gate joins ``in`` to the top of the pair, and the
+two capacitors are in series to vss, so each carries half of the level.
+When trk falls the stack link (MNs1) opens first, then the gate, and then
+MNs2 and MNs3 put the two capacitors in parallel between ``mid`` and vss, so
+``mid`` holds exactly half of the level. About 13 ns later at tt, once the
+comparator's reset kick has gone, the share switches join ``out`` to
+``mid``. ``out`` is held at vss by the stacked reset while the sampler
+tracks. When trk rises the pair is restacked before the gate closes, so the
+top of the stack returns to the held level and the gate draws only about
+6 fC from vout, where a single hold capacitor at half the level drew about
+280 fC and dipped vout through the rectifier's output resistance. The share
+switch is two devices in series with their middle pulled to vss while the
+sampler tracks, because at ff_hot the reset kick pulled the small ``out``
+node to -0.26 V.
 
 .. list-table:: sample_hold ports
    :header-rows: 1
@@ -59,19 +59,22 @@ node does not droop towards vss.
      - Reason
    * - MNtg, MPtg
      - 8/0.15, 16/0.15
-     - tracking time constant within 40 ns at ss_cold from 0.2 V to 1.2 V, worst near 0.9 V where neither device is well on
-   * - Chold, Cshare
+     - tracking time constant 11.5 ns at 0.9 V, ss_cold, from a 1 kohm source, against 40 ns
+   * - Ctop, Cbot
      - MIM 15 x 15 (0.47 pF each)
-     - over ten times the comparator input (about 41 fF), equal so the share halves
-   * - MNsh
-     - 1/0.15
-     - shares at 0.1 V to 0.6 V within a ns
+     - equal, so the parallel pair holds exactly half; over ten times the comparator input
+   * - MNs1, MNs2, MNs3
+     - 3/0.15, 1/0.15, 1/0.15
+     - stack link and parallel switches, settled within the 13 ns before the share
+   * - MNsha2, MNshb2, MNsx
+     - 1/0.15, 1/0.15, 0.42/0.15
+     - share switch in two halves, middle held at vss while tracking
    * - MNr1, MNr2, MPr
      - 1.5/0.5, 1.5/0.5, 0.42/0.15
-     - reset time constant about 1 ns on the share node, droop cut by the lifted stack middle
+     - reset time constant about 1 ns on ``out``, droop cut by the lifted stack middle
    * - Rsh, Csh
-     - res_high_po 0.35 x 240, MIM 5 x 5
-     - share about 15 ns after trk falls, after the comparator's reset kick has decayed
+     - res_high_po 0.35 x 500, MIM 2 x 2
+     - share about 13 ns after trk falls at tt, after the comparator's reset kick
    * - MNi4, MPi4
      - 0.42/1
      - long channel to limit crowbar current on the slow RC edge
@@ -159,35 +162,38 @@ All figures are from the schematic netlists with estimated wire loads.
      - Command
    * - decide_ns
      - tt
-     - 1000 (wrong decisions, each within 8.9 ns)
+     - 8.27 ns
      - 50 ns
      - ``signoff sim signoff/coorec.toml decide --corner tt``
    * - decide_ns
      - ss_cold
-     - 1000 (wrong decisions, each within 29.2 ns)
+     - 32.86 ns
      - 50 ns
      - ``signoff sim signoff/coorec.toml decide --corner ss_cold``
    * - decide_ns
      - ff_hot
-     - 1000 (wrong decisions, each within 4.5 ns)
+     - 4.38 ns
      - 50 ns
      - ``signoff sim signoff/coorec.toml decide --corner ff_hot``
    * - offset_mean_mv
      - tt, ss_cold, ff_hot
-     - 1000 (wrong decisions)
+     - 0.56, 0.56 and 1.69 mV
      - 3 mV
      - decide at each corner
    * - offset_mv, sigma of 30 samples
      - tt
-     - 4.07 mV
+     - 4.77 mV
      - 8 mV (target 5 mV)
      - ``signoff sim signoff/coorec.toml offset --corner tt``
 
 The decide bench drives vout through 120 kohm, the rectifier's output
-resistance at -15 dBm, and the samplers' reconnection dips then decide wrong
-(see the comparator design notes, reconnection droop). With 20 kohm every
-decision was right, decide_ns was 8.2, 31.9 and 4.4 ns at tt, ss_cold and
-ff_hot, and offset_mean_mv was 0.56 mV at each.
+resistance at -15 dBm, and clocks hold_best from the comparator's done and
+ready to the falling edge, as the search does. Each level takes two clocks,
+so the forced jump between levels never hides a dip that a compared sample
+would see. These figures are from runs of the sampler with the stacked hold
+pair on the schematic; the offset sigma rose from 4.07 mV with the earlier
+sampler, probably by the mismatch of the added switches, which was not
+analysed. The CI run's figures are in the README.
 
 The decide bench finds the trip step at each level by four bisections
 between -9 mV and +9 mV, so offset_mean_mv is resolved to 1.125 mV and the
@@ -206,7 +212,7 @@ corners below.
      - Budget
    * - sampler tracking time constant, 10 mV steps at 0.2 V to 1.2 V, every 25 mV from 0.85 V to 0.95 V
      - ss_cold
-     - 23.3 ns at 0.9 V, under 23 ns elsewhere
+     - 11.5 ns at 0.9 V from a 1 kohm source, stacked hold pair
      - 40 ns
    * - droop of ``out`` over 1 us, in at 0.2, 0.6, 1.0 and 1.2 V
      - ff_hot
@@ -216,13 +222,9 @@ corners below.
      - tt
      - 0.80 uW
      - 1 uW
-   * - sampler power at 1 MHz, hold_now switching every clock
+   * - both samplers at 1 MHz, each holding every clock, decide bench timing
      - tt
-     - 0.54 uW
-     - 0.3 uW, not met
-   * - both samplers at 1 MHz, each switching every clock, copy of the decide deck with split supplies, 0.5 us to 4.5 us
-     - tt
-     - 0.97 uW
+     - 1.18 uW (1.04 uW with the earlier sampler in the same deck)
      - 0.6 uW, not met
    * - comparator at 1 MHz, the same run
      - tt
@@ -232,15 +234,8 @@ corners below.
 Limits and open items
 ---------------------
 
-The sampler power is over its budget. By estimate its largest parts are the
-delay network (the MIM capacitor and the substrate capacitance of the long
-resistor) and the drive of the transmission gate. A variant with a 3 x 3 um
-capacitor and a 560 um resistor drew the same power.
-
-Every time hold_now starts to track it takes about Chold x vout / 2 from vout
-(about 0.28 pC, over 100 mV on 2 pF at 1.2 V). Through the rectifier's
-output resistance that dip does not recover in time, which the decide bench
-now shows.
-
-The tracking, droop and power figures come from scratch decks that are
-not project benches.
+The sampler power is over its budget. The delay network and the switch
+drivers are its largest parts, and one sampler draws about 1.9 uW at ff_hot,
+which was not looked into. No bench covers hold_best keeping its sample over
+a clock in which it does not track, as after the search's first fall; a
+scratch deck of that case read within about 0.3 mV of the decide bench.

@@ -321,8 +321,39 @@ Forward bias at turn-off
   once the off level has risen. This is not fixed.
 
 On switches at ff_hot
-  An on switch has its gate at vstore (1.98 V at ff_hot) while its nodes
-  swing a few mV below vss with the RF at -5 dBm, which gives 1.986 V across
-  gate and drain. The off switches now stay below 1.45 V, against 1.85 V at
-  tt before. The on-state figure does not depend on the off level, and it is
-  not fixed.
+  An on switch has its gate at vstore (1.98 V at ff_hot) while the RF at
+  -5 dBm lifts the gate a further 23 mV through the switch's own gate
+  capacitance and its nodes dip 8 mV below vss. The harvest bench at ff_hot,
+  -5 dBm and 10 kohm read 2.003 V between g3 and vss and 2.004 V between g3
+  and pa3, at codes 8 and 9. vstore itself peaks 0.1 mV above 1.98 V with the
+  rectifier's ripple, so every bank device with vstore on one terminal and a
+  node near vss on another reads at least 1.9801 V there. The off switches
+  stay below 1.45 V, and the on-state figure does not depend on the off
+  level.
+
+  One attempt moved the input inverters, the gate drivers and Mp onto a rail
+  of their own, vdrv, fed from vstore by a 1/2 um PMOS with its gate at vmid2
+  and held about 50 mV below vstore at ff_hot by a 24/0.15 um bleed (1.7 uA
+  at ff_hot, 40 nA at tt), with a 30 x 30 um MIM on vdrv and a low-threshold
+  diode that catches it 0.4 V below vstore. In a scratch run of the rectifier
+  and bank at code 9 every bank device then stayed at or below 1.937 V, but
+  the harvest bench still read 1.98001 V, now between vss and the bit inputs
+  b0, b1 and b3, which the bench drives to exactly 1.98 V through 1 kohm and
+  which the input gate's capacitance lifts by 10 uV. On a 7 to 8 carry at tt
+  and -5 dBm vdrv fell to 1.42 V, and vout dipped to 0.524 V in the first
+  100 ns against 0.569 V with the bank as drawn. The attempt was not kept,
+  because it leaves the row missed at the bit inputs, adds 1.7 uA at ff_hot
+  and sags on a carry. Any device across vstore and vss sees the whole
+  supply, which is the row's limit at ff_hot, so the row has no margin there
+  by construction. The item is open in signoff/pending.
+
+bank_lsb is out of reach with MIM units alone
+  The kit's MIM area coefficient is 2.23 fF/um2 at ss_cold and 1.78 fF/um2
+  at ff_hot, a ratio of 1.253 before any edge term, while the window of
+  20 to 25 fF allows 1.25. The edge term (dw of +0.245 um against +0.055 um)
+  adds 7% on a 5.5 um unit, which gives the 1.34 of the unit. Every other
+  capacitance of the off state moves less than the MIM except poly over
+  field, so only a capacitance in the on path that is flat or moves against
+  the MIM, such as an inverted MOS capacitor, could narrow the step's spread.
+  No such attempt has been made yet. The AC figures are 23.90, 27.62 and
+  20.47 fF at tt, ss_cold and ff_hot.

@@ -181,3 +181,149 @@ must then apply its level jumps where they hide neither sampler's dip. In the
 search itself hold_best tracks from the comparator's ready to the falling
 edge (about 450 ns), not the bench's 300 ns, so the bench's timing of
 hold_best is also to be checked against the logic.
+
+hold_best timing in the decide bench
+------------------------------------
+
+The decide bench held hold_best on a fixed pulse from 200 ns to 500 ns after
+each rising edge. The search logic raises sample_best with rise and ready, so
+hold_best tracks from the comparator's decision to the falling edge (about
+450 ns at tt and 420 ns at ss_cold), while hold_now tracks for the whole low
+phase. The bench now makes trk_best from done and ready through an and2 cell.
+It takes done rather than up, so hold_best tracks after every decision, as it
+does after a rise. Each level also takes two clocks. The level jump is forced
+right after a comparison, hold_now holds the new level at the next rising
+edge and hold_best at the falling edge after it, and the 9 mV step and the
+comparison follow, so no jump hides a dip that a compared sample would see.
+
+With the previous sampler this bench read trip steps of -0.56 mV at every
+level at tt, but 3.7 mV at 1.2 V and ss_cold (comparator inputs 6.15 mV and
+-2.50 mV for steps of +9 mV and -9 mV). hold_best reconnects at its trk rise,
+about 85 ns after hold_now would at ss_cold, and its own dip is that much
+less recovered when it holds. Runs: scratch copies of the new deck with the
+previous netlist at tt and ss_cold, 1 ns largest step.
+
+Reconnection right after the share
+----------------------------------
+
+The first change ended the share about 5 ns after it started with a second
+res_high_po delay and reconnected the hold capacitor at once, so each
+sampler's dip followed its own hold and every compared sample saw the other
+sampler's dip 480 ns old. It met both decide rows at every corner (8.24 ns
+and 0.56 mV at tt, 32.0 ns and 0.56 mV at ss_cold, 4.42 ns and 0.56 mV at
+ff_hot). In the search, however, hold_best keeps its sample without tracking
+after a fall, so in the comparison after the turn only hold_best's sample
+carries a dip. A scratch deck in which hold_best skips the clock before the
+comparison read offsets of 5.1 mV at 1.2 V at tt and 6.7 mV at ss_cold
+(1.2 mV and 3.9 mV with the previous sampler), so the change was dropped.
+
+Two smaller failures were met on the way. With a 1 um share switch and a
+2.6 ns share, the share at 1.2 V and ss_cold reached only 86% of its end
+value and the two samplers differed by 8 mV, so the -9 mV step at 1.2 V was
+decided wrong. The switch sits near threshold at 0.6 V with a 1.62 V gate. A
+3 um switch and an 8 ns share completed it. With the share start moved to
+5.9 ns after the hold at ff_hot, the comparator's reset kick had not decayed
+on hold_best and every trip step read -2.8 mV, so the first delay went back
+to about 13 ns at tt.
+
+Stacked hold pair
+-----------------
+
+The two equal 15 x 15 um capacitors now track vout in series, Ctop from the
+gate to ``mid`` and Cbot from ``mid`` to vss. When trk falls the stack link
+(MNs1) opens first, then the gate, and then MNs2 and MNs3 put Ctop in
+parallel with Cbot. The pair then holds exactly half of the held level,
+whatever ``mid`` was, and only the difference between the halves moves. out
+is reset while the comparator's falling-edge kick decays and is joined to the
+pair about 13 ns after the hold at tt. When trk rises, the share ends, the
+pair is restacked, and the gate closes last, so the top of the stack is back
+at the held level. A sampler then draws from vout only the change since its
+hold and the 4% of the charge that out took from the pair (about 6 fC at
+1.2 V against 280 fC before). Neither sampler's dip reaches a compared sample,
+whichever clock hold_best last tracked in.
+
+.. list-table:: Stacked hold pair, comparator inputs at +9 mV and -9 mV steps, hold_best kept one clock without tracking
+   :header-rows: 1
+
+   * - Level (V)
+     - tt (mV)
+     - ss_cold (mV)
+   * - 0.5
+     - 4.42 and -4.16
+     - 4.41 and -4.18
+   * - 1.2
+     - 4.25 and -4.44
+     - 4.27 and -4.40
+
+The tracking time constant from a 1 kohm source at 0.9 V and ss_cold fell
+from 22.3 ns to 11.5 ns, because the gate drives the two halves in series.
+Runs: scratch decks of one sampler at a 0.1 ns largest step, and of the decide
+timing with hold_best skipping a clock, with the ticks of the decide bench.
+
+Kick below vss through the share switch
+---------------------------------------
+
+With the pair, out is a small node (the comparator gate and wiring) while it
+is reset, and at ff_hot the falling-edge kick drove it to -0.26 V. The single
+share switch then had a positive gate-source voltage toward out and could
+drain the held pair of hold_best. The share switch is now two 1 um devices in
+series whose middle (``sx``) is held at vss while out is reset. At a 0.1 ns
+step the offsets at ff_hot were within 1 mV referred to vout with and without
+the change, so the margin it gives was not resolved. Run: scratch decide deck
+at ff_hot, 0.1 ns largest step.
+
+Time step of the sampler events
+-------------------------------
+
+At the bench's 1 ns largest step the offsets at ff_hot read between -3.6 mV
+and +2.8 mV referred to vout and changed from one netlist of the pair to the
+next, while a 0.1 ns step gave 0.1 mV to 1.0 mV for the same netlists. The
+pair switches its halves after the falling edge and after done, outside the
+tick that serves the latch. A second tick now keeps steps near 0.2 ns for
+22 ns after each clock edge and 11 ns after done rises. Its figures at
+ff_hot agree with the 0.1 ns run within 0.2 mV at the comparator. The latch
+tick now starts at the firing rather than at the rising edge, because the
+latch is in reset before it, and a single run at ss_cold fell from 62 s to
+36 s. Runs: scratch decide decks at ff_hot and ss_cold.
+
+Sampler power with the stacked pair
+-----------------------------------
+
+In the decide timing, where both samplers hold in every clock, the two
+samplers draw 1.18 uW from vstore at tt against 1.04 uW for the previous
+sampler in the same deck and 0.6 uW in the budget. The delay now uses a
+0.35 x 500 um resistor with a 2 x 2 um MIM instead of 0.35 x 240 um with
+5 x 5 um, which gives the same 13 ns for about 0.1 uW less per sampler,
+because the MIM costs more per ns of delay than the resistor's own
+capacitance. The switch timing of the pair and its gate drivers add about
+0.15 uW per sampler. This stays open. Run: scratch copy of the decide deck at
+tt with the samplers on their own supply probe, averaged from 3 us to 7 us.
+
+Figures of the stacked pair
+---------------------------
+
+.. list-table:: decide and offset with the stacked hold pair
+   :header-rows: 1
+
+   * - Corner
+     - decide_ns
+     - offset_mean_mv
+     - trip steps at 0.2, 0.5, 0.8, 1.2 V (mV)
+   * - tt
+     - 8.27
+     - 0.56
+     - -0.56, -0.56, -0.56, 0.56
+   * - ss_cold
+     - 32.86
+     - 0.56
+     - -0.56, -0.56, 0.56, 0.56
+   * - ff_hot
+     - 4.38
+     - 1.69
+     - -0.56, -1.69, -1.69, 0.56
+
+The offset bench at tt gives a sigma of 4.77 mV over 30 samples, against
+4.07 mV listed on the sampler and comparator page, likely from the mismatch of the added
+switches. This was not analysed further. Runs:
+``signoff sim signoff/coorec.toml decide --corner C`` for C in tt, ss_cold
+and ff_hot, and ``signoff sim signoff/coorec.toml offset --corner tt``.

@@ -106,41 +106,43 @@ that does not settle fails the bench.
 Output set by the maximum time step
 -----------------------------------
 
-The settled output of the replica-bias rectifier moves with the transient's maximum step, while
-the truncation error tolerance has no effect. A scratch deck of the rectifier and bank at tt, code
-6, -15 dBm into 100 kohm, started from 0 V with ``uic`` and run for 10 us on the default solver,
-read these means over the last 100 ns:
+A scratch deck of the rectifier and bank at tt, code 6, -15 dBm into 100 kohm, started from 0 V
+with ``uic``, once read 0.396 V, 0.457 V and 0.470 V at 10 us with maximum steps of 50 ps, 25 ps
+and 12.5 ps, and the benches were then thought to read about 15% low. Those runs, like the first
+scratch runs of this section's second round, were plain ngspice runs without the start-up file
+that signoff writes, so the kit was read without ngspice's HSPICE compatibility mode
+(``set ngbehavior=hsa``). The same fixed-code deck at tt, code 10, from the same state read
+0.549 V after 0.5 us without that mode and 0.589 V with it. Every scratch deck now runs from a
+folder whose .spiceinit holds signoff's settings, and the comparison was made again.
+
+With the compatibility mode, the harvest bench's fixed-code deck at tt, code 10, -15 dBm into
+100 kohm, started from the end state of a settling run of the clean harvest bench (vout 0.593 V)
+and run for 3 us, read at its end:
 
 .. list-table::
    :header-rows: 1
 
    * - Maximum step
-     - vout at 4 us
-     - vout at 8 us
-     - vout at 10 us
+     - vout at 3 us
+     - CPU for 3 us
    * - 50 ps
-     - 0.4105 V
-     - 0.3954 V
-     - 0.3956 V
-   * - 50 ps, ``trtol=1``
-     - 0.4105 V
-     - 0.3954 V
-     - 0.3956 V
+     - 0.5959 V
+     - about 2.5 min
    * - 25 ps
-     - 0.4721 V
-     - 0.4561 V
-     - 0.4570 V
+     - 0.5909 V
+     - about 5 min
    * - 12.5 ps
-     - 0.4849 V
-     - 0.4694 V
-     - 0.4703 V
+     - 0.5883 V
+     - about 10 min
 
-The differences fall by about four for each halving of the step, as the trapezoidal rule's error
-does, which puts the limit near 0.474 V. At 50 ps the output reads about 17% low and at 25 ps
-about 4% low. A tighter truncation error tolerance changed nothing, so the error estimate does not limit the step here.
-The start-up also depends on the step: at 100 ps the output was still near 1 mV after 4 us.
+The differences halve with the step, so the limit lies near 0.586 V. The output reads 1.7% high
+at 50 ps and 0.9% high at 25 ps, and 25 ps agrees with 12.5 ps within 0.5%. The harvest and rail
+benches therefore run at 25 ps. The whole-circuit search stays at 50 ps, where a corner takes
+about 15 minutes against about twice that at 25 ps, and settles its own start state at the same
+step, so its output reads about 2% high. The harvest staircase only ranks the codes and runs at
+50 ps. The CPU figures are with other runs on the machine.
 
-Every bench still runs at a 50 ps maximum step, because 12.5 ps would take four times the CPU of
-a CI run that is already over its time. The harvest and search figures are therefore low by an
-amount of the order of 15%, and the item is open in signoff/pending until the benches run at a
-step shown to agree within 1% with a step half as long.
+From 0 V the rectifier starts only once the negative rail has passed about -0.2 V. At code 6,
+which the staircase ranks far from the best at tt, the rail reached -0.095 V after 6 us at 50 ps
+and the output stayed below 1 mV, so the start-up is judged at the best code by the harvest
+bench's own run.
