@@ -168,7 +168,7 @@ class Settled:
 class Bench:
     def __init__(self, folder, header, netlist, prf_dbm, rload, vdd, step=STEP):
         self.folder = Path(folder)
-        self.step = step
+        self.max_step = step
         self.staircase_step = max(step, STAIRCASE_STEP)
         self.header = header
         self.netlist = netlist
@@ -315,7 +315,7 @@ class Bench:
                 + self.initial(state)
                 + ".control\nset num_threads=1\n"
                 + f"save {' '.join(f'v({node})' for node in saves)} i(vprobe_p) i(vprobe_n)\n"
-                + f"tran {self.step:g} {length:.9g} 0 {self.step:g}\n"
+                + f"tran {self.max_step:g} {length:.9g} 0 {self.max_step:g}\n"
                 + "let vdiff = v(rfp) - v(rfn)\n"
                 + "let prect = v(rfp) * i(vprobe_p) + v(rfn) * i(vprobe_n)\n"
                 + f"wrdata {name}.txt v(vout) v(vstore) vdiff prect\n"
@@ -379,7 +379,7 @@ class Bench:
                 + self.code_sources(code)
                 + self.initial(zero)
                 + ".control\nset num_threads=1\nsave v(vout) v(vstore)\n"
-                + f"tran {self.step:g} {STARTUP_LIMIT:.9g} 0 {self.step:g}\n"
+                + f"tran {self.max_step:g} {STARTUP_LIMIT:.9g} 0 {self.max_step:g}\n"
                 + f"wrdata {name}.txt v(vout) v(vstore)\n.endc\n.end\n")
         run_deck(deck, name, self.folder)
         table = read_table(self.folder / f"{name}.txt", ["vout", "vstore"])
@@ -400,7 +400,7 @@ class Bench:
                 + self.hold(state["vout"])
                 + self.initial(state)
                 + ".control\nset num_threads=1\nsave v(vout) v(vstore)\n"
-                + f"tran {self.step:g} {STEP_RUN:.9g} 0 {self.step:g}\n"
+                + f"tran {self.max_step:g} {STEP_RUN:.9g} 0 {self.max_step:g}\n"
                 + f"wrdata {name}.txt v(vout) v(vstore)\n.endc\n.end\n")
         run_deck(deck, name, self.folder)
         table = read_table(self.folder / f"{name}.txt", ["vout", "vstore"])

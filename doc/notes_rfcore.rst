@@ -379,10 +379,11 @@ the rectifier's vstore pin, start every node from 0 V (``tran ... uic``) and run
 with the model check on and the scratch headers of each corner. Levels are means over the
 last 100 ns. vmax_device is the largest voltage between any two nets that meet on a kit device
 of the rectifier, over the whole run, from the flattened netlist.
-These decks ran at a 0.1 ns maximum step. The whole-circuit design notes (output set by the
-maximum time step) show that the settled output at tt reads about 17% low at 50 ps against
-12.5 ps, and lower still at 0.1 ns, so every level in this section is low by an amount that was
-not measured for each run.
+These decks ran at a 0.1 ns maximum step as plain ngspice, without the start-up file that
+signoff writes, so the kit was read without ngspice's HSPICE compatibility mode. The
+whole-circuit design notes (output set by the maximum time step) show that this mode alone
+moved a settled level at tt by about 7%, so the levels of this section are superseded by the
+bench runs in the section on settled levels with the compatibility mode, below.
 
 Bank code
 ~~~~~~~~~
@@ -968,3 +969,60 @@ operating point, a singular matrix or no convergence fails the bench.
 The bench takes 98 s to 118 s of wall time with the two RF-stop phases side by side, against the
 1 min of the CPU budget. The two 2.25 us RF runs at 50 ps take about 120 s of CPU, and each
 relaxation run a few seconds.
+
+Settled levels with the compatibility mode
+------------------------------------------
+
+The harvest bench now runs at 25 ps, starts its staircase warm and reads its second pass (see
+the whole-circuit design notes). On the schematic with the stacked-pair samplers not yet in
+place, ``signoff sim signoff/coorec.toml harvest --corner C --at prf_dbm=-15 --at
+rload=100000`` gave these levels and stage voltages (end state of the lower approach):
+
+.. list-table:: Harvest at -15 dBm into 100 kohm, 25 ps
+   :header-rows: 1
+
+   * - Corner
+     - Staircase best
+     - Settled levels
+     - s1, s2, vout at the best code
+     - vneg
+   * - tt
+     - 11
+     - 0.518 V (code 9), 0.587 V (10), 0.561 V (11), 0.445 V (12)
+     - 0.112, 0.324, 0.587 V
+     - -0.238 V
+   * - ss_cold
+     - 9
+     - not settled after 12 rounds: code 8 between 0.314 and 0.320 V, code 9 between 0.228
+       and 0.234 V, code 10 between 0.058 and 0.063 V, each still creeping up
+     - 0.023, 0.091, 0.314 V (code 8)
+     - -0.220 V
+
+At tt vout_m15 is met on these figures (0.518 V at code 9). At ss_cold the first stage adds
+only 23 mV, because the rail reaches only -0.22 V while the PMOS threshold is near 0.9 V there.
+
+From 0 V on every rectifier node at code 11, tt, the output passed 0.505 V (90% of the settled
+level) about 2 us after the start and sat at 0.568 V from 4 us to 12 us (the bench's start-up
+run at the staircase's best code). In a scratch deck at code 6, which the staircase ranks far
+from the best, the output stayed below 1 mV for 6 us at 50 ps with the rail at -0.095 V, so the
+start-up depends on the match. From 0 V the settled level (0.568 V) lies 1.2% above the level that the
+approaches agreed on (0.561 V), which shows a slow mode of the bias that both approaches carry.
+
+Lower NMOS bias
+  The NMOS gates sit 0.62 V above their stage inputs at tt (nb of stage 1 at 0.618 V), because
+  the reference runs at several hundred nA once the rail is below about -0.2 V. A copy with a
+  second 0.5/20 um diode in the reference and the stage mirrors halved to 0.5/20 um lowered nb
+  to 0.444 V and deepened the rail to -0.317 V, but from the same state at code 10 the output
+  fell from 0.593 V to 0.518 V over 4 us and was still falling, against 0.591 V settled with the
+  design as drawn (25 ps, both runs the harvest bench's fixed-code deck). The larger overdrive
+  passes more charge forward than it loses backwards at this swing, so the bias stays as
+  drawn, and its power stays open in signoff/pending.
+
+body_to_ground at -5 dBm
+  With tests/faults/body_to_ground.patch applied to a copy, the harvest bench at -5 dBm into
+  10 kohm (50 ps) read pce 15.40% at ff_hot and 16.58% at tt, against 15.50% and 16.35%
+  without the fault, so pce_m5 does not catch it. At -5 dBm the replica-biased NMOS have
+  enough overdrive that the body effect of stages 2 and 3 hardly matters. At -15 dBm and tt it
+  lowered a settled level to 0.399 V in the earlier CI run, so the fault names function_tt,
+  the row that runs the search at tt alone.
+

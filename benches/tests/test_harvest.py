@@ -390,3 +390,10 @@ def test_startup_slower_than_the_run_is_not_measured(tmp_path, monkeypatch):
     test_bench, settled = timed_bench(tmp_path, monkeypatch, model)
     figures = harvest.timed_figures(settled, test_bench, None)
     assert figures["startup_us"] is None
+
+
+def test_bench_runs_stay_methods(tmp_path):
+    # the bench's time step is data and must not hide its step run
+    test_bench = bench(tmp_path)
+    assert callable(test_bench.step) and callable(test_bench.startup_trace) and callable(test_bench.fixed)
+    assert test_bench.max_step == harvest.STEP
