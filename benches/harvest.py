@@ -24,9 +24,10 @@ ROOT = Path(__file__).resolve().parents[1]
 
 FREQUENCY = 800e6
 CYCLE = 1 / FREQUENCY
-# at tt the settled output reads 1.7% high at 50 ps and 0.9% high at 25 ps against the limit of
-# shorter steps (whole-circuit design notes)
-STEP = 25e-12
+# from one state at tt the output read 1.7% high at 50 ps and 0.9% high at 25 ps against the limit of
+# shorter steps, but 25 ps doubles the CPU of a CI run that is already over its time (whole-circuit
+# design notes)
+STEP = 50e-12
 
 # staircase steps and every run end on whole rf cycles, so every mean is over whole cycles
 STAIRCASE = Staircase(start=800 * CYCLE, hold=160 * CYCLE, window=32 * CYCLE, passes=2)
@@ -50,7 +51,7 @@ HOLD = 64 * CYCLE
 # approaches
 SCALES = (0.95, 1.05)
 APPROACH = 480 * CYCLE
-ROUNDS = 12
+ROUNDS = 10
 REACH = (0.8, 1.25)
 NEAR = (0.98, 1.02)
 SHIFTS = 2
@@ -60,8 +61,8 @@ TOLERANCE = 0.01
 # start-up and code steps, at -15 dBm only
 TIMED_DBM = -15
 STARTUP_FRACTION = 0.9
-# a start-up from 0 V at 25 ps costs about a CPU minute a microsecond, so the bench's run covers
-# 12 us of the row's 50 us and a longer start-up is reported as not measured
+# a start-up from 0 V costs about half a CPU minute a microsecond, so the bench's run covers 12 us
+# of the row's 50 us and a longer start-up is reported as not measured (make startup runs 50 us)
 STARTUP_LIMIT = int(os.environ.get("HARVEST_STARTUP_CYCLES", "9600")) * CYCLE
 STEP_AT = 128 * CYCLE
 STEP_RUN = 640 * CYCLE

@@ -20,9 +20,8 @@ PRF_DBM = -15
 RLOAD = 100e3
 PERIOD = 1e-6
 RELEASE = 20e-9
-# the whole circuit runs at 50 ps, twice the harvest bench's step, because at 25 ps it would take
-# about half an hour a corner; it settles its start state at the same step, where the output reads
-# about 2% high (whole-circuit design notes)
+# the whole circuit runs at the harvest bench's 50 ps, where from one state the output read 1.7%
+# high against shorter steps, and at 25 ps would take about half an hour a corner
 STEP = 50e-12
 SHARES = ("rect", "bank", "samplers", "cmp", "logic")
 

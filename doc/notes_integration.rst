@@ -136,11 +136,15 @@ and run for 3 us, read at its end:
      - about 10 min
 
 The differences halve with the step, so the limit lies near 0.586 V. The output reads 1.7% high
-at 50 ps and 0.9% high at 25 ps, and 25 ps agrees with 12.5 ps within 0.5%. The harvest and rail
-benches therefore run at 25 ps. The whole-circuit search stays at 50 ps, where a corner takes
-about 15 minutes against about twice that at 25 ps, and settles its own start state at the same
-step, so its output reads about 2% high. The harvest staircase only ranks the codes and runs at
-50 ps. The CPU figures are with other runs on the machine.
+at 50 ps and 0.9% high at 25 ps, and 25 ps agrees with 12.5 ps within 0.5%. The settled levels
+that the approaches agree on move more than that. At tt, code 9 settled at 0.518 V in the harvest
+bench at 25 ps and at 0.561 V in the search bench's settling at 50 ps, while code 11 settled at
+0.561 V and 0.532 V (runs of ``signoff sim`` on the schematic before the stacked-pair samplers).
+A slow mode of the bias, which both approaches carry from their start, takes part of the answer
+with it. A first clean-clone run with the harvest at 25 ps was stopped after 25 minutes with the
+machine at a load of 45 and most settling runs unfinished, so every bench except the rail now
+runs at 50 ps, the harvest staircase included, and the item stays open in signoff/pending. The
+CPU figures are with other runs on the machine.
 
 From 0 V the rectifier starts only once the negative rail has passed about -0.2 V. At code 6,
 which the staircase ranks far from the best at tt, the rail reached -0.095 V after 6 us at 50 ps

@@ -1008,6 +1008,12 @@ from the best, the output stayed below 1 mV for 6 us at 50 ps with the rail at -
 start-up depends on the match. From 0 V the settled level (0.568 V) lies 1.2% above the level that the
 approaches agreed on (0.561 V), which shows a slow mode of the bias that both approaches carry.
 
+With vstore at 0 V, for the storage start-up that comes later, the rectifier and bank at tt and
+-5 dBm into 10 kohm from 0 V (bank unpowered, so every bit off; samplers and comparator on vout)
+gave 1.6 mV at 1 us, 2.4 mV at 2 us and 25 mV at 4 us, still rising, in a scratch deck of the
+harvest bench's circuit at 25 ps with signoff's start-up settings. Without vstore the NMOS
+reference is off, so the stages conduct only through the RF swing on their gates.
+
 Lower NMOS bias
   The NMOS gates sit 0.62 V above their stage inputs at tt (nb of stage 1 at 0.618 V), because
   the reference runs at several hundred nA once the rail is below about -0.2 V. A copy with a

@@ -72,6 +72,7 @@ Figures at each corner in that run (harvest and search benches, read from the ru
     make far-start      # search from three codes below and above the best at every corner (outside CI)
     make offset-search  # search at tt with the comparator offset at plus and minus 3 sigma (outside CI)
     make crossings      # each block's shortest bench at the crossings of the ranges (outside CI)
+    make startup        # harvest at -15 dBm with a 50 us start-up run from 0 V at every corner (outside CI)
 
 `make test` is what CI runs (`.ci/run`, which installs its packages first).
 
