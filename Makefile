@@ -57,7 +57,7 @@ far-start: netlists
 
 # search at tt from one below the best with one comparator input device shifted by plus and
 # minus three sigma of the offset bench's figure, outside CI
-CMP_SIGMA_MV ?= 4.07
+CMP_SIGMA_MV ?= 4.77
 offset-search: netlists
 	@for sign in 1 -1; do \
 	  shift=$$($(PYTHON) -c "print($$sign * 3 * $(CMP_SIGMA_MV))"); \

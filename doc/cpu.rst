@@ -64,10 +64,14 @@ Benches
 -------
 
 The times are wall-clock minutes of each run in the clean-clone run of ``.ci/run`` of commit
-fdae86e on 2026-12-24, read from the file times of the run folders. signoff ran up to eight
-simulations at once on the eight cores. The build and unit tests took under a minute, the spec
-check 24 minutes (21:16 to 21:40), and the fault body_to_ground, which reruns the harvest at
--15 dBm at every corner, 24 minutes (21:40 to 22:03). The whole run took 48 minutes.
+4dc5488, read from the file times of the run folders. signoff ran up to eight runs at once, and
+the harvest and search benches run their settling approaches and their start-up and step runs
+side by side, so the machine reached a load of 30 to 47 during the first hour. In that hour
+scratch runs outside CI also shared the machine (the offset search, two search runs; the
+crossings, twelve short runs; the start of the far-start runs), so the times are long by an
+amount that was not measured. The build and unit tests took under a minute, the spec check
+71 minutes (01:07 to 02:18), and the fault body_to_ground, which reruns the search at tt, about
+30 minutes after it.
 
 .. list-table::
    :header-rows: 1
@@ -77,35 +81,35 @@ check 24 minutes (21:16 to 21:40), and the fault body_to_ground, which reruns th
      - ss_cold
      - ff_hot
    * - harvest, -15 dBm
-     - 21.4 (failed after 8 settling rounds)
-     - 8.0 (failed, no start-up)
-     - 8.2
+     - 59.2
+     - 44.3 (failed after 10 settling rounds)
+     - 59.1
    * - harvest, -5 dBm
-     - 5.3
-     - 8.1
-     - 4.7
+     - 15.6
+     - 14.2
+     - 27.8
    * - harvest, -20 dBm
-     - 7.2 (failed)
-     - 7.3 (failed)
-     - 15.8 (failed)
+     - 24.0 (failed, no code started)
+     - 10.7 (failed, no code started)
+     - 17.5
    * - search (settling, then the whole circuit)
-     - 21.6 (failed in the settling)
-     - 8.1 (failed in the settling)
-     - 22.5 (7.3 settling, 15.2 whole circuit)
-   * - rail
-     - 2.2
-     - 1.9
-     - 2.0
+     - 70.6
+     - 36.2 (failed in the settling)
+     - 66.4
+   * - rail (25 ps)
+     - 4.7
+     - 4.4
+     - 4.4
    * - decide
-     - 1.2
-     - 1.6
-     - 1.1
+     - 3.4
+     - 3.9
+     - 2.9
    * - leakage
-     - 0.6 (failed, not settled)
-     - 0.5 (failed)
-     - 0.6 (failed)
+     - 3.7
+     - 4.2
+     - 3.7
    * - offset, 30 samples
-     - 10.1 in all
+     - 9.4 in all
      -
      -
    * - bank
@@ -113,10 +117,12 @@ check 24 minutes (21:16 to 21:40), and the fault body_to_ground, which reruns th
      - under 0.1
      - under 0.1
 
-The sum of the simulation wall time of the spec check, each run counted once, is about 160
-minutes. The long poles are the harvest at tt and -15 dBm and the search at tt, whose settling
-rounds follow the rectifier's slow settling, and the whole-circuit run at ff_hot. The runs that
-failed stopped early, so a rectifier that settles at every corner will make the spec check
-longer, not shorter: a tt search that finishes its settling adds about 15 minutes of whole-circuit
-run to the 21.6 minutes above. CI stays over its 45-minute bound, and the item is open in
-signoff/pending.
+The sum of the runs' wall times is about 490 minutes. The CPU time of each process was not
+recorded in this run; with the side-by-side approach runs it is larger than the wall time.
+
+The long poles are the harvest at -15 dBm and the search, whose settling rounds follow a slow
+mode of the rectifier's bias, and the whole-circuit run, which took about 40 minutes of wall
+time at tt with the machine loaded against about 15 minutes alone. A first clean-clone run with
+the harvest at 25 ps was stopped after 25 minutes with most settling runs unfinished. CI stays
+over its 45-minute bound, and the item is open in signoff/pending. A faster settling of the bias
+is the way to shorten it without dropping a corner or a row.

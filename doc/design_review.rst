@@ -178,7 +178,7 @@ budgets were revised from it.
      - The staircase only ranks the codes. The best code and its neighbours are run at a fixed
        code from below and above and count only when both agree within 1%.
      - harvest and search benches; tests of the settling rule in benches/tests
-     - fixed in the benches; the settling now fails at tt and ss_cold at -15 dBm (8 rounds without agreement at tt, no start-up at ss_cold), listed
+     - fixed in the benches: a warm two-pass staircase ranks, approaches from both sides settle; in the clean-clone run tt and ff_hot settle (0.532 V and 0.598 V at -15 dBm), ss_cold does not settle in 10 rounds; listed
    * - F4
      - The PMOS gates have no drive at ss_cold (threshold 0.94 V against a 0.76 V to 0.87 V
        source-gate peak), so the output stayed near 0.2 V.
@@ -186,7 +186,7 @@ budgets were revised from it.
      - PMOS gates biased one replica Vsg below the stage output from a negative rail made from the
        RF.
      - harvest at ss_cold, rows vout_m15 and function
-     - built (attempts 1 to 3 in the RF core design notes); no settled figure at ss_cold in CI, scratch best 0.368 V at a 0.1 ns step; listed
+     - built; ss_cold reaches about 0.31 V at code 8 (not settled) against 0.5 V, the rail giving only -0.23 V; listed with three recorded attempts
    * - F5
      - With the RF removed the NMOS bias from vstore stays on, so each stage conducts in reverse
        (about 340 nA a branch at ff_hot), and the bench kept the larger signed reading.
@@ -194,7 +194,7 @@ budgets were revised from it.
      - Gate DC returns to the sources, references enabled only with RF, the magnitude judged, and
        the operating point with the RF absent printed beside the transient.
      - leakage bench at every corner
-     - built; the leakage bench fails at every corner because the current still changes 60 us after the RF stops (5.6 nA at tt, 338 nA at ss_cold, 15.1 nA at ff_hot); listed
+     - fixed: the leakage bench continues with the RF stopped until three readings agree and checks the operating point; 1.05, 0.77 and 1.68 nA at tt, ss_cold and ff_hot, met
    * - F6
      - Storage power 6.77 uW at tt, about 3.3 uW of it recharging the bank's off nodes at 1.49 V
        after a carry, and hold_now tracking after the lock.
@@ -202,14 +202,14 @@ budgets were revised from it.
      - Bank off level near 0.6 V to 0.8 V, hold_now stopped by locked, each block's share printed.
      - search bench at tt (search_power and the shares p_rect_uw, p_bank_uw, p_samplers_uw,
        p_cmp_uw, p_logic_uw); RTL self-check of sample_now after the lock
-     - built; no tt figure in CI (settling failed); at ff_hot 11.6 uW, of which the rectifier bias 4.29 uW; the RTL self-check of sample_now after the lock passes; listed
+     - fixed at tt: search_power 4.66 uW (rectifier 1.34, bank 0.54, samplers 0.69, comparator 0.63, logic 1.46 uW), met; the RTL self-check of sample_now after the lock passes
    * - F7
      - Each sampler pulls vout down by about 9% when it reconnects, and the decide bench drove vout
        through 20 kohm, so the difference never showed.
      - serious
      - The decide bench drives vout through the rectifier's output resistance.
      - decide bench, kickback_offset and decide_time at every corner
-     - built; the bench now reads wrong decisions at every corner (hold_best reads the reconnection dip less recovered), so decide_time and kickback_offset miss; listed
+     - fixed: stacked hold pair in each sampler, decide bench with the search's hold_best timing; decide_time 8.3, 32.9, 4.4 ns and offset_mean_mv 0.56, 0.56, 1.69 mV at tt, ss_cold, ff_hot, met
    * - F8
      - Planted bugs passed the tests: code_error read from the fifth edge, a moved vout window, and
        staircase timing typed beside the deck.
@@ -224,7 +224,7 @@ budgets were revised from it.
      - moderate
      - Every new or changed size run once in plain ngspice with the model check on at each corner.
      - plain ngspice runs recorded in the RF core and bank design notes
-     - the rectifier, bank and logic netlists ran in plain ngspice at every corner with no model-check error (warnings of negative Eta0 and Pdibl in some kit bins at ff_hot); 0.42/20 um devices removed
+     - the rectifier, bank, logic and the new sampler netlists ran in plain ngspice at every corner with no model-check error (warnings of negative Eta0 and Pdibl in some kit bins); 0.42/20 um devices removed
    * - F10
      - The logic's transistor netlist had no junction areas, so search_power read low.
      - moderate
@@ -236,14 +236,14 @@ budgets were revised from it.
      - minor
      - Every figure taken from one run's report.
      - README, signoff/pending, this table
-     - fixed: no bench uses KLU or bypass, and every bench that holds vstore checks it at the start; tests fail a run that starts at 0.79 V1
+     - fixed: README, signoff/pending and this table take their figures from the clean-clone run of commit 4dc5488
    * - F12
      - CI took 83 minutes, the search at ff_hot alone 81.
      - serious
      - Default solver without the diodes' current, the search stopped one clock after the lock,
        settled readings that start near the answer; CI at most 45 minutes.
      - doc/cpu.rst from the clean-clone run
-     - fixed: no bench uses KLU or bypass, and every bench that holds vstore checks it at the start; tests fail a run that starts at 0.79 V2
+     - not met: about 100 minutes with scratch runs on the machine (spec check 71 minutes); listed as ci_time
    * - P1
      - One unloaded stage makes at most -0.55 V, while the PMOS gates need about -0.85 V at
        start-up.
@@ -251,7 +251,7 @@ budgets were revised from it.
      - A negative rail pump of two or more stages reaching -1.0 V or lower with its real load,
        shown starting from 0 V at ss_cold.
      - rail bench, row neg_rail at every corner
-     - rail at -0.24 V (tt) and -0.30 V (ff_hot), not settled at ss_cold; missed and listed
+     - rail at -0.204 V (tt) and -0.212 V (ff_hot), not settled at ss_cold (-0.232 V at 12 us), all at 25 ps; missed and listed
    * - P2
      - With no DC path the bias holds its peak after the RF stops, and after a code step the rail
        keeps the previous code's bias.
@@ -259,13 +259,13 @@ budgets were revised from it.
      - Gate DC returns to the sources, references enabled only with RF, the bias following the RF
        level in both directions.
      - leakage bench; settle_ns toward and away from the best code
-     - gate returns built; settle_ns 379 ns at ff_hot, no figure at tt and ss_cold; the references still draw 185 nA at tt without RF; listed
+     - gate returns built and the leakage settles; settle_ns 640 ns at tt and 330 ns at ff_hot, none at ss_cold; listed
    * - P3
      - The bias offset adds to every gate-drain peak, about 2.47 V at -5 dBm and ss_cold.
      - high
      - The offset shrinks as the swing grows.
      - harvest at -5 dBm, row device_stress at every corner
-     - vmax_device 1.829 V at tt, 1.646 V at ss_cold, 2.005 V at ff_hot (an on bank switch); listed
+     - vmax_device 1.829 V at tt, 1.645 V at ss_cold, 2.005 V at ff_hot (an on bank switch at the full supply); listed
    * - P4
      - A slope rule passes any tail slower than 100 us.
      - high
@@ -278,7 +278,7 @@ budgets were revised from it.
      - Approaches start near the answer, start-up from 0 V only at the best code, budgets from
        measured times.
      - doc/cpu.rst
-     - see doc/cpu.rst; the harvest at tt takes 21 minutes of settling rounds
+     - see doc/cpu.rst: the harvest at -15 dBm took about an hour at tt and ff_hot on a loaded machine
    * - P6
      - A settle limit of 800 ns lets hold_now read unsettled levels, a 3 sigma shift of one input
        device is not 3 sigma of offset, and a power row on part of the rail passes 6.77 uW.
@@ -286,4 +286,4 @@ budgets were revised from it.
      - settle_ns at most 400, the shift sized to the comparator's 3 sigma, the power row on the
        whole draw from vstore.
      - harvest (settle_ns), search (p_store_uw), comparator offset runs at tt
-     - settle_ns row at 400 ns and the power row on the whole draw are in place; the offset runs are written (make offset-search) and not run
+     - settle_ns row at 400 ns and the power row on the whole draw are in place; the search at tt with the comparator shifted by plus and minus 14.3 mV (3 sigma of 4.77 mV) locked on the best code in both signs (comparator design notes)

@@ -323,7 +323,21 @@ Figures of the stacked pair
      - -0.56, -1.69, -1.69, 0.56
 
 The offset bench at tt gives a sigma of 4.77 mV over 30 samples, against
-4.07 mV listed on the sampler and comparator page, likely from the mismatch of the added
+4.07 mV with the earlier sampler, likely from the mismatch of the added
 switches. This was not analysed further. Runs:
 ``signoff sim signoff/coorec.toml decide --corner C`` for C in tt, ss_cold
 and ff_hot, and ``signoff sim signoff/coorec.toml offset --corner tt``.
+
+Search with the comparator offset at plus and minus 3 sigma
+-----------------------------------------------------------
+
+``make offset-search CMP_SIGMA_MV=4.77`` shifts the threshold of one input
+device (XMinp) by plus and minus three times the offset bench's sigma
+(14.31 mV) and runs the search bench at tt from one code below the best. Both
+runs settled best code 10, started at code 9, locked at the fourth falling
+edge and held code 10 to the end (code_error 0, no undecided clock), with
+vout 0.595 V one clock after the lock and 4.56 uW from vstore (rectifier
+1.34 uW, bank 0.54 uW, samplers 0.69 uW, comparator 0.61 uW, logic
+1.38 uW). The search rows are met with the offset in either sign, so no
+offset cancellation is added. The runs used the stacked-pair samplers and
+the benches at 50 ps; the model's runs with the offset come with the model.

@@ -150,3 +150,41 @@ From 0 V the rectifier starts only once the negative rail has passed about -0.2 
 which the staircase ranks far from the best at tt, the rail reached -0.095 V after 6 us at 50 ps
 and the output stayed below 1 mV, so the start-up is judged at the best code by the harvest
 bench's own run.
+
+Crossings of the ranges
+-----------------------
+
+The shortest benches of the bank, the samplers and comparator, and the rail were run once outside
+CI at the four crossings of benches/crossings.toml, on the schematic with the stacked-pair
+samplers (``signoff sim benches/crossings.toml BENCH --corner C``, as ``make crossings`` runs
+them). The harvest at -15 dBm at the crossings, which the same target runs, was not run in this
+round, for its CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - bank range, LSB, step error, lowest parallel resistance
+     - decide_ns, offset_mean_mv
+     - rail vneg
+   * - ss_cold_high (ss, 1.98 V, -20 C, passives high)
+     - 417.6 fF, 27.84 fF (missed), 0.033 LSB, 62.0 kohm
+     - 7.0 ns, 0.56 mV
+     - -0.135 V (missed)
+   * - ff_hot_low (ff, 1.62 V, 85 C, passives low)
+     - 305.3 fF, 20.35 fF, 0.033 LSB, 84.0 kohm
+     - 9.2 ns, 0.56 mV
+     - -0.268 V (missed)
+   * - ss_passives_low (ss, 1.62 V, -20 C, passives low)
+     - 297.1 fF (missed), 19.81 fF (missed), 0.048 LSB, 84.3 kohm
+     - 33.0 ns, 0.56 mV
+     - +4.7 mV at 12 us, no pumping (not settled)
+   * - ff_passives_high (ff, 1.98 V, 85 C, passives high)
+     - 425.3 fF, 28.36 fF (missed), 0.017 LSB, 50.8 kohm
+     - 4.4 ns, 0.56 mV
+     - -0.361 V (missed)
+
+The samplers and comparator work at every crossing. The bank misses its range and its LSB window
+at ss_passives_low, where the MIM is low and the switch capacitance is small, and its LSB window
+wherever the MIM is high. These cases are listed in signoff/pending with bank_lsb, and the rail's
+with neg_rail.

@@ -16,20 +16,20 @@ Coorec is an 800 MHz RF energy-harvesting rectifier IP for battery-free sensor t
 
 ## Results
 
-The table is signoff's table of the clean-clone run of `.ci/run` on 2026-12-24 (commit fdae86e, 48 minutes). That run ended SIGNOFF FAIL, because signoff/pending still held the first circuit's rows; the pending list has since been written from its report, and nothing that the run simulates has changed. Every figure is from the schematic at a 50 ps maximum step, which reads the rectifier's output low by the order of 15% (see the whole-circuit design notes). Nothing is drawn or extracted yet, and the model, logic bench and flow are not built. signoff marks a row "not measured" when any corner gave no figure. The rectifier's settling, which fails at tt and ss_cold at -15 dBm, takes most of the rows with it.
+The table is signoff's table of the clean-clone run of `.ci/run` on 2026-12-24 and 25 (commit 4dc5488), in which the spec check took 71 minutes. signoff/pending was written from that run's report afterwards, so the run itself ended with search_power listed although it was met; nothing that the run simulates has changed since. Every figure is from the schematic at a 50 ps maximum step (the rail at 25 ps), which from one state at tt reads the output about 1.7% high against shorter steps (see the whole-circuit design notes). Nothing is drawn or extracted yet, and the model, logic bench and flow are not built. signoff marks a row "not measured" when any corner gave no figure; at ss_cold the harvest and search settling of code 8 stopped after ten rounds, which takes the ss_cold rows with it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole circuit at -15 dBm into 100 kohm, output once the search holds, typical | at least 0.5 |  | V |  |  |  | not measured |
+| whole circuit at -15 dBm into 100 kohm, output once the search holds, typical | at least 0.5 | 0.59513 | V | tt | 0.59513 | 0.59513 | met on the schematic |
 | whole circuit at -15 dBm into 100 kohm, output once the search holds | at least 0.5 |  | V |  |  |  | not measured |
 | search started one code below the best, distance from the best code from the fourth clock on | at most 1 |  | codes |  |  |  | not measured |
-| storage rail power of hold, comparator and logic during the search | at most 5 |  | uW |  |  |  | not measured |
+| storage rail power of hold, comparator and logic during the search | at most 5 | 4.6611 | uW | tt | 4.6611 | 4.6611 | met on the schematic |
 | output at -15 dBm and 800 MHz into 100 kohm, lowest of the best code and its two neighbours | at least 0.5 |  | V |  |  |  | not measured |
-| output power over available source power at -5 dBm into 10 kohm, lowest of the best code and its two neighbours | at least 15 | 15.501 | % | ff_hot prf_dbm=-5 rload=10000 | 15.501 | 17.555 | met on the schematic |
-| efficiency at -5 dBm into 10 kohm, typical | at least 25 | 16.352 | % | tt prf_dbm=-5 rload=10000 | 16.352 | 16.352 | missed on the schematic (stretch) |
+| output power over available source power at -5 dBm into 10 kohm, lowest of the best code and its two neighbours | at least 15 | 15.5 | % | ff_hot prf_dbm=-5 rload=10000 | 15.5 | 17.497 | met on the schematic |
+| efficiency at -5 dBm into 10 kohm, typical | at least 25 | 16.353 | % | tt prf_dbm=-5 rload=10000 | 16.353 | 16.353 | missed on the schematic (stretch) |
 | output at -20 dBm into 100 kohm | at least 0.25 |  | V |  |  |  | not measured (stretch) |
-| current into the output held at 1.0 V with RF removed, at 85 C | at most 200 |  | nA |  |  |  | not measured |
-| untrimmed comparator offset sigma at 0.5 V common mode, schematic mismatch | at most 8 | 4.0653 | mV | tt, sigma of 30 samples | 4.0653 | 4.0653 | met on the schematic |
+| current into the output held at 1.0 V with RF removed, at 85 C | at most 200 | 1.6791 | nA | ff_hot temp=85 | 0.76818 | 1.6791 | met on the schematic |
+| untrimmed comparator offset sigma at 0.5 V common mode, schematic mismatch | at most 8 | 4.7698 | mV | tt, sigma of 30 samples | 4.7698 | 4.7698 | met on the schematic |
 | model, pad capacitance 20% high and 20% low, clocks until the search holds, worst start code | at most 24 |  | clocks |  |  |  | not measured |
 | model, output at the held code over the best output of an exhaustive sweep, pad 20% high and low | at least 90 |  | % |  |  |  | not measured |
 | model output against the extracted transistors at -15 dBm, with pad capacitance between the model's table points, at the codes that the model holds there | at most 10 |  | % |  |  |  | not measured |
@@ -38,10 +38,10 @@ The table is signoff's table of the clean-clone run of `.ci/run` on 2026-12-24 (
 | routing and DRC violations after the stock OpenROAD flow | at most 0 |  | violations |  |  |  | not measured |
 | worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| comparator decision after firing, 9 mV step at vout from 0.2 V to 1.2 V | at most 50 | 1000 | ns | tt | 1000 | 1000 | missed on the schematic |
-| magnitude of the mean offset referred to vout with both samplers in place | at most 3 | 1000 | mV | tt | 1000 | 1000 | missed on the schematic |
+| comparator decision after firing, 9 mV step at vout from 0.2 V to 1.2 V | at most 50 | 32.864 | ns | ss_cold | 4.382 | 32.864 | met on the schematic |
+| magnitude of the mean offset referred to vout with both samplers in place | at most 3 | 1.6875 | mV | ff_hot | 0.5625 | 1.6875 | met on the schematic |
 | clocks of the search in which the logic saw no done | at most 0 |  | clocks |  |  |  | not measured |
-| largest voltage across any two terminals of a rectifier or bank device at -5 dBm | at most 1.98 | 2.0054 | V | ff_hot prf_dbm=-5 rload=10000 | 1.6457 | 2.0054 | missed on the schematic |
+| largest voltage across any two terminals of a rectifier or bank device at -5 dBm | at most 1.98 | 2.0054 | V | ff_hot prf_dbm=-5 rload=10000 | 1.645 | 2.0054 | missed on the schematic |
 | negative rail of the pmos gate bias, settled from 0 V at -15 dBm with its real load | at most -1 |  | V |  |  |  | not measured |
 | time after a one-code step toward and away from the best code until vout stays within 2 mV of its settled level | at most 400 |  | ns |  |  |  | not measured |
 | time from 0 V on every rectifier node to 90% of the settled output at the best code | at most 50 |  | us |  |  |  | not measured |
@@ -51,19 +51,19 @@ The table is signoff's table of the clean-clone run of `.ci/run` on 2026-12-24 (
 | largest distance of a bank step from the mean step | at most 0.5 | 0.033772 | LSB | ff_hot | 0.032748 | 0.033772 | met on the schematic |
 | lowest parallel resistance of the bank across the legs over all codes, at 800 MHz | at least 50 | 53.676 | kohm | ss_cold | 53.676 | 86.331 | met on the schematic |
 
-Figures at each corner in that run (harvest and search benches, read from the run folders):
+Figures at each corner in that run (harvest, search, rail and leakage benches, read from the run folders):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| harvest at -15 dBm into 100 kohm: vout | not settled (code 9: 0.561 and 0.578 V after 8 rounds) | no start-up, not settled | 0.598 V (code 12) |
-| harvest at -15 dBm: startup_us, settle_ns | none | none | 0.64 us, 379 ns |
-| harvest at -5 dBm into 10 kohm: pce_pct, vmax_device | 16.35%, 1.829 V | 17.55%, 1.646 V | 15.50%, 2.005 V |
-| harvest at -20 dBm: vout | not settled (about 1.2 mV) | not settled (near 0 V) | not settled (0.095 V at code 15) |
-| search: codes at the five falling edges, vout | none (settling failed) | none (settling failed) | 12 13 11 12 12 from 11, 0.627 V |
-| search: code_error, undecided_clocks | none | none | 0, 0 |
-| search: storage power, and its shares (rectifier, bank, samplers, comparator, logic) | none | none | 11.6 uW (4.29, 2.00, 1.47, 1.83, 2.01 uW) |
-| rail: vneg | -0.242 V | not settled (-0.191 V at 20 us) | -0.303 V |
-| leakage: current into vout 60 us after the rf stops | 5.6 nA, still changing 38% | 338 nA, still changing 99.6% | 15.1 nA, still changing 58.9% |
+| harvest at -15 dBm into 100 kohm: vout (lowest of the best code and its neighbours) | 0.532 V (best code 10) | not settled (code 8 between 0.305 and 0.317 V after 10 rounds) | 0.598 V (best code 12) |
+| harvest at -15 dBm: startup_us, settle_ns | 1.86 us, 640 ns (not within 2 mV at the end of the step run) | none | 0.60 us, 330 ns |
+| harvest at -5 dBm into 10 kohm: pce_pct, vmax_device | 16.35%, 1.829 V | 17.50%, 1.645 V | 15.50%, 2.005 V |
+| harvest at -20 dBm: vout | no code started (staircase at most 0.016 V) | no code started (at most 0.006 V) | 0.134 V (code 13) |
+| search: codes at the five falling edges, vout | 10 11 9 10 10 from 9, 0.595 V | none (settling failed) | 12 13 11 12 12 from 11, 0.627 V |
+| search: code_error, undecided_clocks | 0, 0 | none | 0, 0 |
+| search: storage power, and its shares (rectifier, bank, samplers, comparator, logic) | 4.66 uW (1.34, 0.54, 0.69, 0.63, 1.46 uW) | none | 12.19 uW (4.29, 2.00, 2.12, 1.85, 1.93 uW) |
+| rail: vneg | -0.204 V | not settled (-0.232 V at 12 us) | -0.212 V |
+| leakage: current into vout with the RF stopped, 85 C | 1.05 nA | 0.77 nA | 1.68 nA |
 
 ## Use
 
