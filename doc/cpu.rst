@@ -70,8 +70,8 @@ side by side, so the machine reached a load of 30 to 47 during the first hour. I
 scratch runs outside CI also shared the machine (the offset search, two search runs; the
 crossings, twelve short runs; the start of the far-start runs), so the times are long by an
 amount that was not measured. The build and unit tests took under a minute, the spec check
-71 minutes (01:07 to 02:18), and the fault body_to_ground, which reruns the search at tt, about
-30 minutes after it.
+71 minutes (01:07 to 02:18), and the fault body_to_ground, which reruns the search at tt, 29.5 minutes after it
+(02:18 to 02:48), so the whole run took about 101 minutes.
 
 .. list-table::
    :header-rows: 1

@@ -243,7 +243,7 @@ budgets were revised from it.
      - Default solver without the diodes' current, the search stopped one clock after the lock,
        settled readings that start near the answer; CI at most 45 minutes.
      - doc/cpu.rst from the clean-clone run
-     - not met: about 100 minutes with scratch runs on the machine (spec check 71 minutes); listed as ci_time
+     - not met: about 101 minutes with scratch runs on the machine (spec check 71 minutes); listed as ci_time
    * - P1
      - One unloaded stage makes at most -0.55 V, while the PMOS gates need about -0.85 V at
        start-up.

@@ -1029,6 +1029,10 @@ body_to_ground at -5 dBm
   10 kohm (50 ps) read pce 15.40% at ff_hot and 16.58% at tt, against 15.50% and 16.35%
   without the fault, so pce_m5 does not catch it. At -5 dBm the replica-biased NMOS have
   enough overdrive that the body effect of stages 2 and 3 hardly matters. At -15 dBm and tt it
-  lowered a settled level to 0.399 V in the earlier CI run, so the fault names function_tt,
-  the row that runs the search at tt alone.
+  lowered a settled level to 0.399 V in the CI run of the earlier netlist, so the fault now
+  names function_tt, the row that runs the search at tt alone. In the clean-clone run of
+  4dc5488 the fault run's staircase at tt matched the run without it within 1% and code 9
+  settled at 0.567 V against 0.561 V, so function_tt does not catch it either. The NMOS gates
+  sit about 0.2 V above threshold, and a body effect of 30 to 70 mV stays inside that overdrive.
+  The fault is a listed miss in signoff/pending.
 

@@ -16,7 +16,7 @@ Coorec is an 800 MHz RF energy-harvesting rectifier IP for battery-free sensor t
 
 ## Results
 
-The table is signoff's table of the clean-clone run of `.ci/run` on 2026-12-24 and 25 (commit 4dc5488), in which the spec check took 71 minutes. signoff/pending was written from that run's report afterwards, so the run itself ended with search_power listed although it was met; nothing that the run simulates has changed since. Every figure is from the schematic at a 50 ps maximum step (the rail at 25 ps), which from one state at tt reads the output about 1.7% high against shorter steps (see the whole-circuit design notes). Nothing is drawn or extracted yet, and the model, logic bench and flow are not built. signoff marks a row "not measured" when any corner gave no figure; at ss_cold the harvest and search settling of code 8 stopped after ten rounds, which takes the ss_cold rows with it.
+The table is signoff's table of the clean-clone run of `.ci/run` on 2026-12-24 and 25 (commit 4dc5488), in which the spec check took 71 minutes. That run ended SIGNOFF FAIL, because the fault body_to_ground was not caught and was not yet listed. signoff/pending was written from its report afterwards: the fault is now a listed miss, search_power (met in that run) left the list, and every failing item of the run stands in it. Nothing that the run simulates has changed since, and .ci/run has not been run again on the later commits. Every figure is from the schematic at a 50 ps maximum step (the rail at 25 ps), which from one state at tt reads the output about 1.7% high against shorter steps (see the whole-circuit design notes). Nothing is drawn or extracted yet, and the model, logic bench and flow are not built. signoff marks a row "not measured" when any corner gave no figure; at ss_cold the harvest and search settling of code 8 stopped after ten rounds, which takes the ss_cold rows with it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
