@@ -39,9 +39,7 @@ STARTUP_CODE = 8
 WARM_EFFICIENCY = 0.2
 WARM_RAIL = -0.2
 
-# the staircase only ranks the codes, and a 50 ps step reads every code high by a similar fraction,
-# so it runs at 50 ps whatever the bench's step; below STARTED no code has started
-STAIRCASE_STEP = 50e-12
+# below this staircase level no code has started
 STARTED = 0.05
 
 # every run from a given state holds vout there while the match network rings up, because
@@ -74,6 +72,15 @@ BENCH_NETS = {
                  "vstore": "vstore", "vss": "0"},
 }
 PREFIXES = {"rectifier": "xrect", "cap_bank": "xbank"}
+
+
+def end_state_commands(nodes, name, stop, window):
+    """Control lines that write each node's mean over the window before stop to name.state."""
+    lines = [f'echo "" > {name}.state']
+    for node in nodes:
+        lines.append(f"meas tran endv avg v({node}) from={stop - window:.9g} to={stop:.9g}")
+        lines.append(f'echo "{node} $&endv" >> {name}.state')
+    return "\n".join(lines) + "\n"
 
 
 def run_deck(text, name, folder, stops=False):
@@ -170,7 +177,6 @@ class Bench:
     def __init__(self, folder, header, netlist, prf_dbm, rload, vdd, step=STEP):
         self.folder = Path(folder)
         self.max_step = step
-        self.staircase_step = max(step, STAIRCASE_STEP)
         self.header = header
         self.netlist = netlist
         self.prf_dbm = prf_dbm
@@ -231,11 +237,7 @@ class Bench:
 
     def end_state(self, name, length):
         """Control lines that write each node's mean over the last rf cycle to name.state."""
-        lines = [f'echo "" > {name}.state']
-        for node in self.nodes:
-            lines.append(f"meas tran endv avg v({node}) from={length - CYCLE:.9g} to={length:.9g}")
-            lines.append(f'echo "{node} $&endv" >> {name}.state')
-        return "\n".join(lines) + "\n"
+        return end_state_commands(self.nodes, name, length, CYCLE)
 
     def initial(self, state):
         return "".join(f".ic v({node})={state[node]:.6g}\n" for node in self.nodes if node in state)
@@ -283,7 +285,7 @@ class Bench:
                 + measures
                 + ".control\nset num_threads=1\n"
                 + f"save {saves}\n"
-                + f"tran {self.staircase_step:g} {staircase.stop + staircase.edge:.9g} 0 {self.staircase_step:g}\n"
+                + f"tran {self.max_step:g} {staircase.stop + staircase.edge:.9g} 0 {self.max_step:g}\n"
                 + f"wrdata {name}.txt v(vout) v(vstore)\n.endc\n.end\n")
 
     def staircase(self):
@@ -431,16 +433,13 @@ def offset_code(best, offset):
     return code if 0 <= code <= 15 else best - offset
 
 
-def settle_codes(bench, extra=(), ranked=None):
-    """Best code from settled levels; ranked(bench, code) is called with the staircase's best code."""
+def settle_codes(bench, extra=()):
     levels, states = bench.staircase()
     print("staircase vout by code: " + " ".join(f"{level:.4f}" for level in levels), file=sys.stderr)
     best = int(np.argmax(levels))
     if levels[best] < STARTED:
         raise MeasureError(f"no code started: the highest staircase level is {levels[best]:.4f} V "
                            f"at code {best}, below {STARTED:g} V")
-    if ranked is not None:
-        ranked(bench, best)
     details = {}
     for _ in range(SHIFTS + 1):
         details.update(in_parallel({code: (bench.settle, code, states[code])
@@ -457,14 +456,14 @@ def settle_codes(bench, extra=(), ranked=None):
     return best, details, levels
 
 
-def settle_best(folder, header, netlist, prf_dbm, rload, vdd, extra=(), step=STEP, ranked=None):
+def settle_best(folder, header, netlist, prf_dbm, rload, vdd, extra=(), step=STEP):
     """Best code from settled levels, with the level and end state of each settled code.
 
     states[code] maps every rectifier node (by its name under xrect.) and vout to its voltage at
     the end of the run whose level is reported.
     """
     bench = Bench(folder, header, netlist, prf_dbm, rload, vdd, step)
-    best, details, ranking = settle_codes(bench, extra, ranked)
+    best, details, ranking = settle_codes(bench, extra)
     keep = bench.rectifier_nodes + ["vout"]
     return Settled(best=best,
                    levels={code: detail.level for code, detail in details.items()},
@@ -491,23 +490,16 @@ def harvest_figures(settled, bench):
     }
 
 
-def timed_figures(settled, bench, early=None):
-    """startup_us and settle_ns, each None where the run ended before the event.
-
-    early is a start-up run begun at the staircase's best code while the levels settled; it
-    counts only where that code is the settled best.
-    """
+def timed_figures(settled, bench):
+    """startup_us and settle_ns, each None where the run ended before the event."""
     best = settled.best
     neighbour = best - 1 if best > 0 else best + 1
-    calls = {
+    runs = in_parallel({
+        "startup": (bench.startup_trace, best),
         "toward": (bench.step, neighbour, best, settled.details[neighbour].state, settled.details[best]),
         "away": (bench.step, best, neighbour, settled.details[best].state, settled.details[neighbour]),
-    }
-    if early is None or early.result()[0] != best:
-        calls["startup"] = (bench.startup_trace, best)
-    runs = in_parallel(calls)
-    trace = runs["startup"] if "startup" in runs else early.result()
-    startup = bench.startup_time(trace, settled.levels[best])
+    })
+    startup = bench.startup_time(runs["startup"], settled.levels[best])
     toward, away = runs["toward"], runs["away"]
     figures = {"startup_us": None if startup is None else startup * 1e6}
     figures["settle_ns"] = None if None in (toward, away) else max(toward, away) * 1e9
@@ -530,28 +522,19 @@ def main():
     if not folder:
         raise MeasureError("SIGNOFF_DIR is not set")
     prf_dbm = environment_number("SIGNOFF_PRF_DBM")
-    early = {}
-    with ThreadPoolExecutor(max_workers=1) as pool:
-
-        # the start-up run is the longest, so it starts at the staircase's best code at once
-        def ranked(bench, code):
-            early["run"] = pool.submit(bench.startup_trace, code)
-
-        settled = settle_best(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                              prf_dbm, environment_number("SIGNOFF_RLOAD"),
-                              environment_number("SIGNOFF_VDD"),
-                              ranked=ranked if prf_dbm == TIMED_DBM else None)
-        main_figures(settled, prf_dbm, early.get("run"))
+    settled = settle_best(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                          prf_dbm, environment_number("SIGNOFF_RLOAD"), environment_number("SIGNOFF_VDD"))
+    report(settled, prf_dbm)
 
 
-def main_figures(settled, prf_dbm, early):
+def report(settled, prf_dbm):
     bench = settled.bench
     for code in sorted(settled.details):
         detail = settled.details[code]
         print(f"settled code {code}: {detail.low:.5f} to {detail.high:.5f} V", file=sys.stderr)
     figures = harvest_figures(settled, bench)
     if prf_dbm == TIMED_DBM:
-        timed = timed_figures(settled, bench, early)
+        timed = timed_figures(settled, bench)
         # a start-up slower than the run leaves startup_us unprinted, so its row fails as unmeasured
         if timed["startup_us"] is None:
             print(f"startup_us not measured: vout did not reach {100 * STARTUP_FRACTION:g}% of its "

@@ -8,8 +8,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from harvest import (BENCH_NETS, PREFIXES, environment_number, in_parallel, port_nets,  # noqa: E402
-                     read_state, run_deck)
+from harvest import (BENCH_NETS, PREFIXES, end_state_commands, environment_number,  # noqa: E402
+                     in_parallel, port_nets, read_state, run_deck)
 from measure import MeasureError, check_supply, read_table, window_mean  # noqa: E402
 from staircase import stage_nodes  # noqa: E402
 
@@ -64,21 +64,13 @@ def circuit(header, netlist, vdd, prf_dbm, rf_stop, nets):
             ".option gmin=1e-15\n")
 
 
-def state_commands(nodes, name, stop, window):
-    lines = [f'echo "" > {name}.state']
-    for node in nodes:
-        lines.append(f"meas tran endv avg v({node}) from={stop - window:.9g} to={stop:.9g}")
-        lines.append(f'echo "{node} $&endv" >> {name}.state')
-    return "\n".join(lines) + "\n"
-
-
 def transient(name, nodes, length, step, window):
     saves = " ".join(f"v({node})" for node in nodes)
     return (".control\nset num_threads=1\n"
             f"save i(vhold) v(vstore) {saves}\n"
             f"tran {step:g} {length:.9g} 0 {step:g}\n"
             f"wrdata {name}.txt i(vhold) v(vstore)\n"
-            + state_commands(nodes, name, length, window)
+            + end_state_commands(nodes, name, length, window)
             + ".endc\n.end\n")
 
 

@@ -314,12 +314,12 @@ def test_staircase_starts_warm(tmp_path, prf_dbm, rload, level):
     assert " uic" not in deck
 
 
-@pytest.mark.parametrize("step, staircase_step", [(25e-12, 50e-12), (50e-12, 50e-12), (100e-12, 100e-12)])
-def test_runs_at_the_bench_step(tmp_path, monkeypatch, step, staircase_step):
+@pytest.mark.parametrize("step", [25e-12, 50e-12])
+def test_runs_at_the_bench_step(tmp_path, monkeypatch, step):
     test_bench = Bench(tmp_path, tmp_path / "header.spice", CELLS, -15, 100e3, 1.8, step)
     line = next(line for line in test_bench.staircase_deck("stair").splitlines() if line.startswith("tran "))
     fields = line.split()
-    assert float(fields[1]) == float(fields[4]) == staircase_step
+    assert float(fields[1]) == float(fields[4]) == step
     decks = []
     monkeypatch.setattr(harvest, "run_deck", lambda text, name, folder, stops=False: decks.append(text))
     with pytest.raises(MeasureError):
@@ -355,14 +355,6 @@ class TimedModel:
         return self.settle
 
 
-class Finished:
-    def __init__(self, value):
-        self.value = value
-
-    def result(self):
-        return self.value
-
-
 def timed_bench(tmp_path, monkeypatch, model):
     test_bench = bench(tmp_path)
     monkeypatch.setattr(test_bench, "startup_trace", model.startup_trace)
@@ -373,14 +365,11 @@ def timed_bench(tmp_path, monkeypatch, model):
     return test_bench, settled
 
 
-@pytest.mark.parametrize("early_code, reruns", [(8, []), (11, [8]), (None, [8])])
-def test_startup_uses_the_early_run_only_at_the_best_code(tmp_path, monkeypatch, early_code, reruns):
+def test_startup_runs_at_the_best_code(tmp_path, monkeypatch):
     model = TimedModel(1e-6)
     test_bench, settled = timed_bench(tmp_path, monkeypatch, model)
-    early = None if early_code is None else Finished(model.startup_trace(early_code))
-    model.startups.clear()
-    figures = harvest.timed_figures(settled, test_bench, early)
-    assert model.startups == reruns
+    figures = harvest.timed_figures(settled, test_bench)
+    assert model.startups == [8]
     assert figures["startup_us"] == pytest.approx(np.log(10), abs=0.01)
     assert figures["settle_ns"] == pytest.approx(200)
 
@@ -388,7 +377,7 @@ def test_startup_uses_the_early_run_only_at_the_best_code(tmp_path, monkeypatch,
 def test_startup_slower_than_the_run_is_not_measured(tmp_path, monkeypatch):
     model = TimedModel(harvest.STARTUP_LIMIT)
     test_bench, settled = timed_bench(tmp_path, monkeypatch, model)
-    figures = harvest.timed_figures(settled, test_bench, None)
+    figures = harvest.timed_figures(settled, test_bench)
     assert figures["startup_us"] is None
 
 

@@ -7,7 +7,7 @@ Cwire_vbias vbias vss 3f
 .ends
 
 .subckt rectifier_stage rfp rfn vin vout vstore vss
-XC1 a rfp sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+XC1 a rfp sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 XM1 a g vin vin sky130_fd_pr__nfet_01v8 L=0.15 W=5
 XM2 a g vout vout sky130_fd_pr__pfet_01v8 L=0.15 W=5
 XR1 g vin vss sky130_fd_pr__res_high_po W=0.35 L=40
@@ -15,7 +15,7 @@ Cwire_g g rfn 2f
 .ends
 
 .subckt cap_bank rfp rfn b0 b1 b2 b3 vstore vss
-XCa0 pa0 rfp sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5 MF=1 m=1
+XCa0 pa0 rfp sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5 MF=1
 XMs0 pa0 b0 rfn vss sky130_fd_pr__nfet_01v8 L=0.15 W=18
 .ends
 
