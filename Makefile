@@ -48,8 +48,9 @@ test: netlists unit
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # search runs from three codes below and above the best at every corner, outside CI
+FAR_CORNERS ?= tt ss_cold ff_hot
 far-start: netlists
-	@for corner in tt ss_cold ff_hot; do for offset in -3 3; do \
+	@for corner in $(FAR_CORNERS); do for offset in -3 3; do \
 	  echo "== search from best $$offset at $$corner"; \
 	  SEARCH_START_OFFSET=$$offset signoff sim signoff/coorec.toml search --corner $$corner \
 	    --out build/signoff/far$$offset.$$corner || true; \
@@ -74,18 +75,16 @@ startup: netlists
 	    --at prf_dbm=-15 --at rload=100000 --out build/signoff/startup.$$corner || true; \
 	done
 
-# each block's shortest bench at the crossings of the ranges, outside CI
-CROSSINGS := ss_cold_high ff_hot_low ss_passives_low ff_passives_high
+# each block's shortest bench at the crossings of the ranges, outside CI; the harvest at -15 dBm
+CROSSINGS ?= ss_cold_high ff_hot_low ss_passives_low ff_passives_high
+CROSSING_BENCHES ?= bank decide rail harvest
 crossings: netlists
-	@for corner in $(CROSSINGS); do for bench in bank decide rail; do \
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  echo "== $$bench at $$corner"; \
-	  signoff sim benches/crossings.toml $$bench --corner $$corner \
+	  if [ $$bench = harvest ]; then at="--at prf_dbm=-15 --at rload=100000"; else at=; fi; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner $$at \
 	    --out build/signoff/crossing.$$bench.$$corner || true; \
-	done; \
-	echo "== harvest at -15 dBm at $$corner"; \
-	signoff sim benches/crossings.toml harvest --corner $$corner --at prf_dbm=-15 --at rload=100000 \
-	  --out build/signoff/crossing.harvest.$$corner || true; \
-	done
+	done; done
 
 clean:
 	rm -rf build

@@ -61,9 +61,12 @@ TIMED_DBM = -15
 STARTUP_FRACTION = 0.9
 # a start-up from 0 V costs about half a CPU minute a microsecond, so the bench's run covers 12 us
 # of the row's 50 us and a longer start-up is reported as not measured (make startup runs 50 us)
+# the start-up run stops this far above the level that it times, above vout's ripple (5 uA into
+# 2 pF over one rf cycle is about 3 mV)
+STARTUP_MARGIN = 10e-3
 STARTUP_LIMIT = int(os.environ.get("HARVEST_STARTUP_CYCLES", "9600")) * CYCLE
 STEP_AT = 128 * CYCLE
-STEP_RUN = 640 * CYCLE
+STEP_RUN = 1280 * CYCLE
 BAND = 2e-3
 
 BENCH_NETS = {
@@ -83,6 +86,11 @@ def end_state_commands(nodes, name, stop, window):
     return "\n".join(lines) + "\n"
 
 
+# every run_deck call adds "name seconds" of ngspice processor time to this file of its folder
+CPU_RECORD = "cpu_seconds.txt"
+CPU_LOCK = threading.Lock()
+
+
 def run_deck(text, name, folder, stops=False):
     """Run one deck in folder with ngspice; a run that reports an error fails."""
     folder = Path(folder)
@@ -90,8 +98,13 @@ def run_deck(text, name, folder, stops=False):
     deck.write_text(text)
     log = folder / f"{name}.log"
     with log.open("w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    # each run's processor time, for the CPU page
+    with CPU_LOCK, (folder / CPU_RECORD).open("a") as record:
+        record.write(f"{name} {usage.ru_utime + usage.ru_stime:.2f}\n")
     log_text = log.read_text(errors="replace")
     failed = []
     for line in log_text.splitlines():
@@ -99,9 +112,9 @@ def run_deck(text, name, folder, stops=False):
         if (lower.startswith(("error", "fatal")) or "timestep too small" in lower
                 or "aborted" in lower or (not stops and "simulation interrupted" in lower)):
             failed.append(line)
-    if result.returncode != 0 or failed:
+    if process.returncode != 0 or failed:
         tail = "\n".join(log_text.splitlines()[-20:])
-        raise MeasureError(f"ngspice failed on {deck.name} (exit {result.returncode}):\n{tail}")
+        raise MeasureError(f"ngspice failed on {deck.name} (exit {process.returncode}):\n{tail}")
     return log_text
 
 
@@ -160,6 +173,8 @@ class Level:
     high: float
     state: dict
     run: Run
+    below: Run = None
+    above: Run = None
 
 
 @dataclass
@@ -174,8 +189,11 @@ class Settled:
 
 
 class Bench:
-    def __init__(self, folder, header, netlist, prf_dbm, rload, vdd, step=STEP):
+    def __init__(self, folder, header, netlist, prf_dbm, rload, vdd, step=STEP, idle_load=True):
         self.folder = Path(folder)
+        # the harvest bench loads vout with both samplers and the comparator idle; the search
+        # bench finds its best code on the rectifier and bank alone
+        self.idle_load = idle_load
         self.max_step = step
         self.header = header
         self.netlist = netlist
@@ -195,7 +213,10 @@ class Bench:
 
     # deck pieces
 
-    def circuit(self, title):
+    def circuit(self, title, idle_load=None):
+        """The deck's circuit; idle_load=False leaves the samplers and comparator off vout."""
+        if idle_load is None:
+            idle_load = self.idle_load
         instances = "".join(f"{prefix} {' '.join(self.nets[cell].values())} {cell}\n"
                             for cell, prefix in PREFIXES.items())
         return (f"* {title}\n.include {self.header}\n.include {self.netlist}\n"
@@ -205,11 +226,11 @@ class Bench:
                 "vprobe_p rfp rect_p 0\nvprobe_n rfn rect_n 0\n"
                 + instances
                 + f"rload vout 0 {self.rload:g}\n"
-                "xhold_best vout trk vbest vstore 0 sample_hold\n"
-                "xhold_now vout trk vnow vstore 0 sample_hold\n"
-                "xcmp vnow vbest clk up done ready vstore 0 comparator\n"
-                "rtrk vstore trk 1k\nrclk clk 0 100\n"
-                "vsupply supply 0 {vdd}\nrsupply supply vstore 10\n"
+                + ("xhold_best vout trk vbest vstore 0 sample_hold\n"
+                   "xhold_now vout trk vnow vstore 0 sample_hold\n"
+                   "xcmp vnow vbest clk up done ready vstore 0 comparator\n"
+                   "rtrk vstore trk 1k\nrclk clk 0 100\n" if idle_load else "")
+                + "vsupply supply 0 {vdd}\nrsupply supply vstore 10\n"
                 "* the kit poly resistor models need many more newton steps at the default gmin\n"
                 ".option gmin=1e-15\n")
 
@@ -277,7 +298,9 @@ class Bench:
         measures = "".join(f".meas tran st{code}_{index} avg v({node}) "
                            f"from={{start+{last + code + 1}*hold-cycle}} to={{start+{last + code + 1}*hold}}\n"
                            for code in range(16) for index, node in enumerate(self.nodes))
-        return (self.circuit("harvest staircase: start-up code, then codes 0 to 15")
+        # the staircase only ranks the codes, so it runs on the rectifier and bank alone, at a
+        # quarter of the cost of a run with the idle samplers and comparator on vout
+        return (self.circuit("harvest staircase: start-up code, then codes 0 to 15", idle_load=False)
                 + staircase_parameters(staircase)
                 + f".param cycle={CYCLE:.9g}\n"
                 + staircase_sources(STARTUP_CODE, staircase.passes)
@@ -307,12 +330,12 @@ class Bench:
             states.append({node: values[key] for node, key in zip(self.nodes, keys)})
         return levels, states
 
-    def fixed(self, code, state, label, length=APPROACH):
+    def fixed(self, code, state, label, length=APPROACH, idle_load=None):
         """One run at a fixed code from state; level over its last cycles and its end state."""
         name = self.next_name(label)
         saves = sorted({node for pair in self.pairs for node in pair if node != "0"}
                        | set(self.nodes) | {"vout", "vstore", "rfp", "rfn"})
-        deck = (self.circuit(f"harvest: code {code} from a given state")
+        deck = (self.circuit(f"harvest: code {code} from a given state", idle_load)
                 + self.code_sources(code)
                 + self.hold(state["vout"])
                 + self.initial(state)
@@ -329,27 +352,48 @@ class Bench:
         table = read_table(self.folder / f"{name}.txt", ["vout", "vstore", "vdiff", "prect"])
         check_supply(table["t"], table["vstore"], self.vdd)
         stress = read_stress(self.folder / f"{name}.stress")
-        with self.lock:
-            for pair, value in stress.items():
-                self.stress[pair] = max(value, self.stress.get(pair, value))
+        # vmax_device is the bench's circuit's figure, so runs without its idle load do not count
+        if idle_load is None or idle_load == self.idle_load:
+            with self.lock:
+                for pair, value in stress.items():
+                    self.stress[pair] = max(value, self.stress.get(pair, value))
         level = end_level(table["t"], table["vout"], CYCLE, AVERAGE)
         return Run(state["vout"], level, read_state(self.folder / f"{name}.state", self.nodes), table)
 
     def settle(self, code, state):
-        """Level of one code, approached from below and above until both agree."""
+        """Level of one code, approached from below and above until both agree.
+
+        With the idle load on vout, the approaches first run on the rectifier and bank alone, at a
+        quarter of the cost, until they agree. The load moves a settled level little (under 0.1%
+        at tt, whole-circuit design notes), so the approaches with the load then start 2% outside
+        the ends of those runs and run until they agree in their own right. Only the runs with the
+        load give the level.
+        """
         states = {side: self.scaled(state, factor) for side, factor in zip(("below", "above"), SCALES)}
+        if not self.idle_load:
+            return self.approach(code, states, False, f"code{code}")
+        rough = self.approach(code, states, False, f"code{code}_alone")
+        states = {"below": self.scaled(rough.below.state, NEAR[0]),
+                  "above": self.scaled(rough.above.state, NEAR[1])}
+        return self.approach(code, states, True, f"code{code}")
+
+    def approach(self, code, states, idle_load, label):
+        """Rounds of runs from below and above, from the given states, until both agree."""
         reason = ""
+        load = "with the idle load" if idle_load else "on the rectifier and bank alone"
         for round_ in range(ROUNDS):
-            runs = in_parallel({side: (self.fixed, code, states[side], f"code{code}_{side}{round_}")
+            runs = in_parallel({side: (self.fixed, code, states[side], f"{label}_{side}{round_}",
+                                       APPROACH, idle_load)
                                 for side in states})
             below, above = runs["below"], runs["above"]
             level, reason = settled_level((below.start, below.level), (above.start, above.level),
                                           TOLERANCE)
-            print(f"code {code} round {round_ + 1}: below {below.start:.4f} -> {below.level:.4f} V, "
+            print(f"{label} round {round_ + 1}: below {below.start:.4f} -> {below.level:.4f} V, "
                   f"above {above.start:.4f} -> {above.level:.4f} V", file=sys.stderr)
             if level is not None:
                 lower = min(below, above, key=lambda run: run.level)
-                return Level(code, level, level, max(below.level, above.level), lower.state, lower)
+                return Level(code, level, level, max(below.level, above.level), lower.state, lower,
+                             below, above)
 
             # each continues from its end; one that moved the wrong way starts further out, and one
             # still far from the final value that the trajectories point to jumps near it
@@ -370,11 +414,18 @@ class Bench:
                     states[side] = self.scaled(run.state, reach)
                 else:
                     states[side] = run.state
-        raise MeasureError(f"code {code} not settled after {ROUNDS} runs from each side: {reason}")
+        raise MeasureError(f"code {code} not settled {load} after {ROUNDS} runs from each side: "
+                           f"{reason}")
 
-    def startup_trace(self, code):
-        """vout from 0 V on every rectifier node at code, over the whole start-up run."""
+    def startup_trace(self, code, level):
+        """vout from 0 V on every rectifier node at code, until it passes the start-up level.
+
+        The run stops once vout is STARTUP_MARGIN above the fraction of the settled level that
+        startup_us reads, so the whole cycle whose mean reaches it lies inside the run, or at the
+        start-up run's length.
+        """
         name = self.next_name(f"startup{code}")
+        stop = STARTUP_FRACTION * level + STARTUP_MARGIN
         # the bank's nodes start from its operating point, because at 0 V its drivers pull vstore
         # off vdd
         zero = {node: 0.0 for node in self.rectifier_nodes + ["vout"]}
@@ -382,9 +433,10 @@ class Bench:
                 + self.code_sources(code)
                 + self.initial(zero)
                 + ".control\nset num_threads=1\nsave v(vout) v(vstore)\n"
+                + f"stop when v(vout) > {stop:.6g}\n"
                 + f"tran {self.max_step:g} {STARTUP_LIMIT:.9g} 0 {self.max_step:g}\n"
                 + f"wrdata {name}.txt v(vout) v(vstore)\n.endc\n.end\n")
-        run_deck(deck, name, self.folder)
+        run_deck(deck, name, self.folder, stops=True)
         table = read_table(self.folder / f"{name}.txt", ["vout", "vstore"])
         check_supply(table["t"], table["vstore"], self.vdd)
         return code, table
@@ -456,13 +508,13 @@ def settle_codes(bench, extra=()):
     return best, details, levels
 
 
-def settle_best(folder, header, netlist, prf_dbm, rload, vdd, extra=(), step=STEP):
+def settle_best(folder, header, netlist, prf_dbm, rload, vdd, extra=(), step=STEP, idle_load=True):
     """Best code from settled levels, with the level and end state of each settled code.
 
     states[code] maps every rectifier node (by its name under xrect.) and vout to its voltage at
     the end of the run whose level is reported.
     """
-    bench = Bench(folder, header, netlist, prf_dbm, rload, vdd, step)
+    bench = Bench(folder, header, netlist, prf_dbm, rload, vdd, step, idle_load)
     best, details, ranking = settle_codes(bench, extra)
     keep = bench.rectifier_nodes + ["vout"]
     return Settled(best=best,
@@ -495,7 +547,7 @@ def timed_figures(settled, bench):
     best = settled.best
     neighbour = best - 1 if best > 0 else best + 1
     runs = in_parallel({
-        "startup": (bench.startup_trace, best),
+        "startup": (bench.startup_trace, best, settled.levels[best]),
         "toward": (bench.step, neighbour, best, settled.details[neighbour].state, settled.details[best]),
         "away": (bench.step, best, neighbour, settled.details[best].state, settled.details[neighbour]),
     })

@@ -172,7 +172,10 @@ def main():
     offset = int(os.environ.get("SEARCH_START_OFFSET", "-1"))
     shift_mv = float(os.environ.get("SEARCH_CMP_SHIFT_MV", "0"))
 
-    settled = settle_best(folder, header, netlist, PRF_DBM, RLOAD, vdd, extra=[offset], step=STEP)
+    # the best code and the start state come from the rectifier and bank alone, as the plan's
+    # search bench defines them; the samplers and comparator start from their operating point
+    settled = settle_best(folder, header, netlist, PRF_DBM, RLOAD, vdd, extra=[offset], step=STEP,
+                          idle_load=False)
     start = start_code(settled.best, offset)
     edges = edges_for(offset)
     if shift_mv:

@@ -53,6 +53,13 @@ rectifier keeps the pocket junctions as capacitors.
      - search run 2 at ff_hot in the clean-clone run below, 4.65 us in about 15 minutes of wall
        time with eight runs on the machine
      - about 240 ms
+   * - rectifier and bank with the idle samplers and comparator on vout (the harvest bench's
+       fixed-code deck), sparse solver, 50 ps maximum step
+     - copy of the harvest step run at tt of the clean-clone run of 5e4b601, 200 ns, machine quiet
+     - 53 ms
+   * - rectifier and bank alone, the same deck without the samplers and comparator
+     - the same copy
+     - 13 ms
 
 The logic is most of the whole-circuit cost. It holds 640 of the netlist's transistors (89 cells,
 8 flip-flops), against about 150 devices in the analog blocks, and its cost per Newton iteration

@@ -146,6 +146,40 @@ machine at a load of 45 and most settling runs unfinished, so every bench except
 runs at 50 ps, the harvest staircase included, and the item stays open in signoff/pending. The
 CPU figures are with other runs on the machine.
 
+The same comparison at the other corners started from the end state of a settling run of the
+clean-clone run of 5e4b601 (ff_hot code 12, the settled best code; ss_cold code 8, from its
+tenth round, not settled) and ran 3 us with the harvest bench's fixed-code deck and signoff's
+start-up settings:
+
+.. list-table:: vout at 1, 2 and 3 us from one state, -15 dBm into 100 kohm
+   :header-rows: 1
+
+   * - Corner, code
+     - 50 ps
+     - 25 ps
+     - 12.5 ps
+   * - ff_hot, 12
+     - 0.6273, 0.6273, 0.6273 V
+     - 0.6178, 0.6179, 0.6179 V
+     - 0.6144, 0.6144, 0.6144 V
+   * - ss_cold, 8
+     - 0.3097, 0.3142, 0.3173 V
+     - 0.3129, 0.3176, 0.3208 V
+     - 0.3115, 0.3164, 0.3198 V
+
+At ff_hot every step gives a flat level, and 50 ps reads 2.1% above 12.5 ps; the differences
+(9.4 mV, then 3.5 mV) put the limit near 0.612 V, about 2.5% below the 50 ps level. At ss_cold
+the three steps agree within 1.1% while the output still rises, so the step is not what keeps
+ss_cold from settling.
+
+At -5 dBm into 10 kohm at ff_hot, code 8 (the lowest of the best code and its neighbours, whose
+level sets pce_m5 there), from the end state of its settling run in ``signoff sim
+signoff/coorec.toml harvest --corner ff_hot --at prf_dbm=-5 --at rload=10000`` and run 1.5 us,
+the output read 0.7000 V at 50 ps, 0.6918 V at 25 ps and 0.6894 V at 12.5 ps, flat from 1 us on.
+50 ps reads 1.5% high, and pce_pct falls from 15.50 at 50 ps to 15.03 at 12.5 ps, with the limit
+of the step near 14.99, at the row's 15%. pce_m5 at ff_hot is therefore met at the benches' step
+but has no margin for the step's error, and the time_step item in signoff/pending says so.
+
 From 0 V the rectifier starts only once the negative rail has passed about -0.2 V. At code 6,
 which the staircase ranks far from the best at tt, the rail reached -0.095 V after 6 us at 50 ps
 and the output stayed below 1 mV, so the start-up is judged at the best code by the harvest
@@ -157,8 +191,7 @@ Crossings of the ranges
 The shortest benches of the bank, the samplers and comparator, and the rail were run once outside
 CI at the four crossings of benches/crossings.toml, on the schematic with the stacked-pair
 samplers (``signoff sim benches/crossings.toml BENCH --corner C``, as ``make crossings`` runs
-them). The harvest at -15 dBm at the crossings, which the same target runs, was not run in this
-round, for its CPU.
+them). The harvest at -15 dBm into 100 kohm at the crossings is in the second table below.
 
 .. list-table::
    :header-rows: 1
@@ -188,3 +221,81 @@ The samplers and comparator work at every crossing. The bank misses its range an
 at ss_passives_low, where the MIM is low and the switch capacitance is small, and its LSB window
 wherever the MIM is high. These cases are listed in signoff/pending with bank_lsb, and the rail's
 with neg_rail.
+
+The harvest at the crossings ran with the benches as they now stand (settling on the rectifier
+and bank alone, then with the idle load), through ``make crossings CROSSINGS="..."
+CROSSING_BENCHES=harvest``, which runs ``signoff sim benches/crossings.toml harvest --corner C
+--at prf_dbm=-15 --at rload=100000``:
+
+.. list-table:: Harvest at -15 dBm into 100 kohm at the crossings
+   :header-rows: 1
+
+   * - Crossing
+     - vout (lowest of the best code and its neighbours)
+     - best code
+     - startup_us, settle_ns
+     - vmax_device at -15 dBm
+   * - ss_cold_high
+     - not settled: code 7 between 0.1107 V and 0.1184 V after 10 rounds on the rectifier and
+       bank alone (staircase best 8 at 0.086 V)
+     -
+     -
+     -
+   * - ff_hot_low
+     - 0.593 V (code 11)
+     - 12
+     - 0.63 us, 339 ns
+     - 1.631 V
+   * - ss_passives_low
+     - not settled: code 12 between 0.2747 V and 0.2798 V after 10 rounds on the rectifier and
+       bank alone (staircase best 13 at 0.182 V)
+     -
+     -
+     -
+   * - ff_passives_high
+     - 0.559 V (code 9)
+     - 8
+     - 0.83 us, 349 ns
+     - 1.990 V
+
+Both fast crossings meet vout_m15, settle_time and startup_time. Both slow crossings fail as
+ss_cold does, on the PMOS drive, and ss_cold_high reads lower than ss_cold: its staircase peak is
+0.086 V against 0.166 V, with the same RF and vstore at 1.98 V instead of 1.62 V. At
+ff_passives_high the largest device voltage at -15 dBm is already 1.990 V, between the gate and
+a switch node of the on bank switch of bit 2 (gate at vstore, as at ff_hot), above the 1.98 V of
+device_stress, which that row judges at -5 dBm. These cases are listed with vout_m15 and
+device_stress in signoff/pending.
+
+Settling runs on the rectifier and bank alone
+---------------------------------------------
+
+Most of the CPU of a clean-clone run went into the settling runs of the harvest and search
+benches, and most of each run into the idle samplers and comparator: a 200 ns copy of the harvest
+step run at tt took 8.4 s of ngspice analysis time with them on vout and 2.1 s without, with the
+same 4029 time points (scratch copies of the deck of the clean-clone run of 5e4b601, with
+signoff's start-up settings). Their 172 transistors are 70% of the deck's, and their load on
+vout is small once the output has settled: in that run the settled levels at tt with the load
+(harvest bench) were 0.5895 V to 0.5952 V at code 10, 0.5322 V to 0.5351 V at code 11 and
+0.5608 V to 0.5628 V at code 9, against 0.5893 V to 0.5948 V, 0.5323 V to 0.5351 V and
+0.5611 V to 0.5627 V without it (search bench). The staircase, which is not settled, reads a few
+percent lower with the load (0.4583 V against 0.4691 V at code 11), and ranks the codes alike.
+
+The benches therefore run as follows:
+
+- The search bench finds b and its start state on the rectifier and bank alone, as the plan's
+  search bench defines them.
+- The harvest bench's staircase runs on the rectifier and bank alone, since it only ranks the
+  codes.
+- The harvest bench settles each code first on the rectifier and bank alone until both
+  approaches agree, and then with the idle load from 2% below and above the ends of those runs,
+  until the approaches with the load agree in their own right. Only these give the level.
+- The start-up run from 0 V stops once vout is 10 mV above 90% of the settled level, instead of
+  running 12 us.
+
+``signoff sim signoff/coorec.toml harvest --corner tt --at prf_dbm=-15 --at rload=100000``
+then took about 6 minutes of wall time and 16.8 minutes of ngspice processor time (the bench now
+records each run's processor time in cpu_seconds.txt of its run folder), with vout = 0.533 V at
+code 11, best code 10 and startup_us = 1.87, against 0.532 V, 10 and 1.86 us in the clean-clone
+run of 4dc5488. The same bench took 59.2 minutes of wall time in that run and 33.6 minutes in
+the unfinished clean-clone run of 5e4b601, each with the machine loaded by the other benches. The runs with the load agreed after two rounds at
+every code. The settled band of code 10 was 0.5913 V to 0.5945 V, against 0.5895 V to 0.5952 V.

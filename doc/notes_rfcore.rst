@@ -1036,3 +1036,95 @@ body_to_ground at -5 dBm
   sit about 0.2 V above threshold, and a body effect of 30 to 70 mV stays inside that overdrive.
   The fault is a listed miss in signoff/pending.
 
+  With the benches as they now stand (settling on the rectifier and bank alone, then with the
+  idle load), the same patch in a copy of the project gave pce_pct = 15.397 at ff_hot, -5 dBm
+  into 10 kohm, against 15.498 without it (``signoff sim signoff/coorec.toml harvest --corner
+  ff_hot --at prf_dbm=-5 --at rload=10000`` in each), 0.4 points above the row's 15%. Since no
+  row catches the fault, it names pce_m5, whose worst corner it moves toward the limit and whose
+  three harvest runs at -5 dBm take about 4 minutes each, instead of function_tt, whose search
+  at tt takes about 20 minutes and whose settled level of code 9 rose with the fault. vout_m15, which the plan names,
+  stays pending at ss_cold, so a catch could not show there.
+
+
+Settling after a code step
+--------------------------
+
+settle_time is missed at tt: in the harvest bench at tt and -15 dBm the output after the step
+from code 10 to code 9 was still outside 2 mV of the settled band of code 9 at the end of the
+step run. Scratch copies of that step run (the deck of the clean-clone run of 5e4b601, with the
+samplers and comparator taken off vout and the same initial state, plain ngspice with signoff's
+start-up settings, 50 ps) show where the time goes. The step is at 160 ns.
+
+.. list-table:: vout (V) after the step from code 10 to code 9, tt, -15 dBm, rectifier and bank alone
+   :header-rows: 1
+
+   * - Copy
+     - 300 ns
+     - 400 ns
+     - 600 ns
+     - 790 ns
+     - end (1.6 us)
+   * - as drawn
+     - 0.5769
+     - 0.5717
+     - 0.5671
+     - 0.5658
+     - 0.5656
+   * - vneg and vbias held by ideal sources at their start values
+     - 0.5766 (vneg only) and 0.5768
+     - 0.5709 and 0.5711
+     - 0.5655 and 0.5657
+     - 0.5640 and 0.5641
+     - -
+   * - s1 and s2 storage 0.2 pF and 0.06 pF instead of 0.5 pF
+     - 0.5772 and 0.5785
+     - 0.5720 and 0.5737
+     - 0.5676 and 0.5697
+     - 0.5665 and 0.5687
+     - -
+   * - each PMOS gate level pb an ideal follower of its stage output at its start offset
+     - 0.5823
+     - 0.5796
+     - 0.5783
+     - 0.5782
+     - -
+   * - attempt 1: 1 pF and 2 pF from each stage output to its pb
+     - 0.5795 and 0.5797
+     - 0.5759 and 0.5764
+     - 0.5734 and 0.5743
+     - 0.5728 and 0.5738
+     - -
+   * - attempt 2: the pb resistors to vneg at half and a quarter of 2 x 2 Mohm
+     - 0.5834 and 0.5815
+     - 0.5786 and 0.5728
+     - 0.5722 and 0.5591
+     - 0.5678 and 0.5507
+     - 0.5613 and 0.5454
+   * - attempt 3: PMOS gate capacitors of 4.3 um and 3.7 um squares instead of 5.3 um
+     - 0.5552 and 0.5365
+     - 0.5457 and 0.5235
+     - 0.5379 and 0.5129
+     - 0.5364 and 0.5112
+     - 0.5393 and 0.5168
+
+As drawn, the output is within 2 mV of its own end value 401 ns after the step, and within
+2 mV of the band that the bench's approaches found for code 9 (0.5606 V to 0.5637 V) after
+606 ns, against the row's 400 ns. Neither the rail, nor the reference, nor the inner storage
+sets the tail. With the PMOS gate levels made ideal followers, the output stops within 1 mV
+by 400 ns, but 13 mV above the level as drawn: the offset of each PMOS gate below its stage
+output is itself a function of the code (the replica current through the 4 Mohm to the rail
+moves with the output), and the slow part of the step is that offset moving, through an
+estimated 0.6 Mohm of replica resistance against the gate and resistor capacitance on pb.
+
+Attempt 1, a capacitor from each stage output to its pb, makes pb follow fast changes of the
+output but holds the offset of the previous code, so the output stays 7 mV to 8 mV above its
+level and creeps down. Attempt 2, more replica current through shorter resistors, lowers the
+output (the replica current loads the stage outputs and the rail) and is no faster: 0.99 us
+and 0.79 us to within 2 mV of its own end. Attempt 3, less capacitance on pb through smaller
+PMOS gate capacitors, gives the gates less of the RF swing: the output falls by 26 mV and 49 mV
+and takes 0.98 us and 1.15 us. None of the three is kept. A faster settling needs the PMOS
+gate offset set by a path of lower resistance that does not load the rail, which is open; the
+row stays in signoff/pending with these figures.
+
+The bench's step run now lasts 1.6 us, so that settle_ns is a measured time rather than the
+length of the run.

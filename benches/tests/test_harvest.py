@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -131,6 +132,10 @@ def test_read_measures():
 
 # settling of one code, on a first-order model of the rectifier
 
+# the idle samplers and comparator lower every level by this factor
+LOAD = 0.997
+
+
 class Model:
     """Each code settles to its own level with one time constant."""
 
@@ -138,13 +143,16 @@ class Model:
         self.levels = levels
         self.tau = tau
         self.runs = []
+        self.loaded = []
 
-    def fixed(self, code, state, label, length=harvest.APPROACH):
+    def fixed(self, code, state, label, length=harvest.APPROACH, idle_load=None):
         start = state["vout"]
-        level = self.levels[code] + (start - self.levels[code]) * math.exp(-length / self.tau)
+        final = self.levels[code] * (LOAD if idle_load else 1.0)
+        level = final + (start - final) * math.exp(-length / self.tau)
         self.runs.append((code, label, start, level))
+        self.loaded.append(bool(idle_load))
         t = np.linspace(0, length, 2001)
-        vout = self.levels[code] + (start - self.levels[code]) * np.exp(-t / self.tau)
+        vout = final + (start - final) * np.exp(-t / self.tau)
         table = {"t": t, "vout": vout, "vdiff": 0.4 * np.sin(2 * np.pi * t / CYCLE),
                  "prect": np.full_like(t, 11e-6)}
         return Run(start, level, {"vout": level, "xrect.s1": level / 3}, table)
@@ -163,9 +171,35 @@ def model_bench(tmp_path, monkeypatch, levels, tau, staircase_levels=None, stair
 def test_settle_known_answer(tmp_path, monkeypatch):
     test_bench, model = model_bench(tmp_path, monkeypatch, [0.47] * 16, 0.1e-6)
     detail = test_bench.settle(8, {"vout": 0.47})
-    assert detail.level == pytest.approx(0.47, rel=1e-3)
+    # the level is the one with the idle load, from a round of its own after the rough approach
+    assert detail.level == pytest.approx(0.47 * LOAD, rel=1e-4)
     assert detail.level <= detail.high <= detail.level * 1.01
-    assert len(model.runs) == 2
+    assert model.loaded == [False, False, True, True]
+    starts = [start for _, _, start, _ in model.runs[2:]]
+    assert starts[0] < detail.level < starts[1]
+
+
+def test_settle_without_the_idle_load_has_one_phase(tmp_path, monkeypatch):
+    test_bench, model = model_bench(tmp_path, monkeypatch, [0.47] * 16, 0.1e-6)
+    test_bench.idle_load = False
+    detail = test_bench.settle(8, {"vout": 0.47})
+    assert detail.level == pytest.approx(0.47, rel=1e-3)
+    assert model.loaded == [False, False]
+
+
+def test_settle_with_the_load_must_settle_in_its_own_rounds(tmp_path, monkeypatch):
+    # the rough approach settles fast; with the load a slow tail remains, which must fail
+    test_bench, model = model_bench(tmp_path, monkeypatch, [0.47] * 16, 0.1e-6)
+    fast = model.fixed
+
+    def slow_with_load(code, state, label, length=harvest.APPROACH, idle_load=None):
+        model.tau = 100e-6 if idle_load else 0.1e-6
+        return fast(code, state, label, length, idle_load)
+
+    monkeypatch.setattr(test_bench, "fixed", slow_with_load)
+    with pytest.raises(MeasureError, match="not settled with the idle load"):
+        test_bench.settle(8, {"vout": 0.47})
+    assert model.loaded.count(True) == 2 * harvest.ROUNDS
 
 
 def test_settle_slow_tail_fails(tmp_path, monkeypatch):
@@ -173,14 +207,14 @@ def test_settle_slow_tail_fails(tmp_path, monkeypatch):
     test_bench, model = model_bench(tmp_path, monkeypatch, [0.47] * 16, 100e-6)
     with pytest.raises(MeasureError, match="not settled"):
         test_bench.settle(8, {"vout": 0.705})
-    assert len(model.runs) == 2 * harvest.ROUNDS
+    assert len(model.runs) == 2 * harvest.ROUNDS and not any(model.loaded)
 
 
 @pytest.mark.parametrize("scale", [0.8, 1.25])
 def test_settle_from_a_lagging_state_restarts_outside(tmp_path, monkeypatch, scale):
     test_bench, model = model_bench(tmp_path, monkeypatch, [0.47] * 16, 0.1e-6)
     detail = test_bench.settle(8, {"vout": 0.47 * scale})
-    assert detail.level == pytest.approx(0.47, rel=2e-3)
+    assert detail.level == pytest.approx(0.47 * LOAD, rel=2e-3)
     assert len(model.runs) > 2
 
 
@@ -277,21 +311,35 @@ def test_harvest_figures_missing_stress(tmp_path):
 
 # the storage rail check inside a run
 
-def test_fixed_run_fails_when_vstore_starts_low(tmp_path, monkeypatch):
-    test_bench = bench(tmp_path)
+def fake_fixed_runs(monkeypatch, test_bench, vstore, stress):
+    """ngspice replaced by files of a 40-cycle run with vout at 0.5 V and vstore at vstore."""
 
     def fake_run(text, name, folder, stops=False):
-        t = np.linspace(0, 10 * CYCLE, 201)
-        rows = np.column_stack([t, 0.5 + 0 * t, t, 0.79 + 0 * t, t, 0 * t, t, 0 * t])
+        t = np.linspace(0, 40 * CYCLE, 801)
+        rows = np.column_stack([t, 0.5 + 0 * t, t, vstore + 0 * t, t, 0 * t, t, 0 * t])
         np.savetxt(Path(folder) / f"{name}.txt", rows)
-        (Path(folder) / f"{name}.stress").write_text("pair 0 vout 0.5\n")
+        (Path(folder) / f"{name}.stress").write_text(f"pair 0 vout {stress}\n")
         (Path(folder) / f"{name}.state").write_text(
             "".join(f"{node} 0.1\n" for node in test_bench.nodes))
         return ""
 
     monkeypatch.setattr(harvest, "run_deck", fake_run)
+
+
+def test_fixed_run_fails_when_vstore_starts_low(tmp_path, monkeypatch):
+    test_bench = bench(tmp_path)
+    fake_fixed_runs(monkeypatch, test_bench, vstore=0.79, stress=0.5)
     with pytest.raises(MeasureError, match="vstore starts"):
         test_bench.fixed(8, {node: 0.1 for node in test_bench.nodes}, "low")
+
+
+@pytest.mark.parametrize("idle_load, counted", [(None, True), (True, True), (False, False)])
+def test_stress_counts_only_runs_with_the_idle_load(tmp_path, monkeypatch, idle_load, counted):
+    test_bench = bench(tmp_path)
+    fake_fixed_runs(monkeypatch, test_bench, vstore=1.8, stress=1.5)
+    test_bench.fixed(8, {node: 0.1 for node in test_bench.nodes}, "run", idle_load=idle_load)
+    assert (test_bench.stress == {("0", "vout"): 1.5}) == counted
+    assert counted or test_bench.stress == {}
 
 
 # warm start of the staircase
@@ -346,10 +394,14 @@ class TimedModel:
         self.settle = settle
         self.startups = []
 
-    def startup_trace(self, code):
+    def startup_trace(self, code, level):
+        """The run as ngspice leaves it: cut where vout passes the bench's stop level."""
         self.startups.append(code)
         t = np.linspace(0, harvest.STARTUP_LIMIT, 20001)
-        return code, {"t": t, "vout": 0.5 * (1 - np.exp(-t / self.tau))}
+        vout = 0.5 * (1 - np.exp(-t / self.tau))
+        passed = np.nonzero(vout > harvest.STARTUP_FRACTION * level + harvest.STARTUP_MARGIN)[0]
+        end = passed[0] + 1 if len(passed) else len(t)
+        return code, {"t": t[:end], "vout": vout[:end]}
 
     def step(self, first, second, state, target):
         return self.settle
@@ -386,3 +438,49 @@ def test_bench_runs_stay_methods(tmp_path):
     test_bench = bench(tmp_path)
     assert callable(test_bench.step) and callable(test_bench.startup_trace) and callable(test_bench.fixed)
     assert test_bench.max_step == harvest.STEP
+
+
+# the idle load on vout
+
+def test_idle_load_only_where_the_bench_reads_levels(tmp_path):
+    harvest_bench = bench(tmp_path)
+    search_bench = Bench(tmp_path, tmp_path / "header.spice", CELLS, -15, 100e3, 1.8, idle_load=False)
+    load = ("xhold_best vout", "xhold_now vout", "xcmp vnow vbest")
+    fixed = harvest_bench.circuit("fixed")
+    assert all(line in fixed for line in load)
+    assert not any(line in harvest_bench.staircase_deck("stair") for line in load)
+    assert not any(line in search_bench.circuit("fixed") for line in load)
+    assert "rload vout 0 100000" in search_bench.circuit("fixed")
+
+
+# ngspice runs
+
+def fake_ngspice(tmp_path, monkeypatch, body):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text("#!/bin/sh\n" + body)
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+
+
+def test_run_deck_records_processor_time(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, 'echo "Note: Simulation executed from .control section"\n')
+    harvest.run_deck("* deck\n.end\n", "first", tmp_path)
+    harvest.run_deck("* deck\n.end\n", "second", tmp_path)
+    lines = (tmp_path / harvest.CPU_RECORD).read_text().splitlines()
+    assert [line.split()[0] for line in lines] == ["first", "second"]
+    assert all(float(line.split()[1]) >= 0 for line in lines)
+
+
+@pytest.mark.parametrize("body", ['echo "Error: unknown subckt"\n', "exit 1\n",
+                                  'echo "tran simulation interrupted"\n'])
+def test_run_deck_fails_on_a_failed_run(tmp_path, monkeypatch, body):
+    fake_ngspice(tmp_path, monkeypatch, body)
+    with pytest.raises(MeasureError):
+        harvest.run_deck("* deck\n.end\n", "bad", tmp_path)
+
+
+def test_run_deck_allows_a_stop_only_where_asked(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, 'echo "tran simulation interrupted"\n')
+    assert "interrupted" in harvest.run_deck("* deck\n.end\n", "stopped", tmp_path, stops=True)

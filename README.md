@@ -69,9 +69,9 @@ Figures at each corner in that run (harvest, search, rail and leakage benches, r
 
     make sim            # search bench at typical: the whole circuit on transistors, printing its figures
     make test           # builds every netlist, runs the unit tests and `signoff run` on each configuration, prints signoff/pending
-    make far-start      # search from three codes below and above the best at every corner (outside CI)
+    make far-start      # search from three codes below and above the best at every corner (outside CI; FAR_CORNERS=tt for one)
     make offset-search  # search at tt with the comparator offset at plus and minus 3 sigma (outside CI)
-    make crossings      # each block's shortest bench at the crossings of the ranges (outside CI)
+    make crossings      # each block's shortest bench at the crossings of the ranges (outside CI; CROSSINGS=, CROSSING_BENCHES= to choose)
     make startup        # harvest at -15 dBm with a 50 us start-up run from 0 V at every corner (outside CI)
 
 `make test` is what CI runs (`.ci/run`, which installs its packages first).
@@ -86,7 +86,7 @@ The project needs `signoff`, the sign-off command installed on the build machine
 | rtl/ | search_logic.sv and its Yosys script |
 | spice/ | coorec.spice, the level that joins the blocks |
 | benches/ | ngspice decks, bench scripts and their tests |
-| tools/ | the generator of the logic's transistor netlist |
+| tools/ | the generator of the logic's transistor netlist, and cpu_times.py, which reads the wall and processor time of each run of a signoff run for the CPU page |
 | signoff/ | the sign-off configuration, the copy of the locked rows, the pending list |
 | doc/ | datasheet notes, design review, design notes, CPU times |
 | tests/ | the logic's Icarus self-check, the pocket junction balance deck (junction/), test inputs (cases/) and planted faults (faults/) |
