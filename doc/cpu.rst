@@ -70,17 +70,16 @@ leakage deck it took 37 of 92 CPU seconds for 8 us with no RF.
 Benches
 -------
 
-The times are wall-clock minutes of each run in the clean-clone run of ``.ci/run`` of commit
-4dc5488, read from the file times of the run folders. signoff ran up to eight runs at once, and
-the harvest and search benches run their settling approaches and their start-up and step runs
-side by side, so the machine reached a load of 30 to 47 during the first hour. In that hour
-scratch runs outside CI also shared the machine (the offset search, two search runs; the
-crossings, twelve short runs; the start of the far-start runs), so the times are long by an
-amount that was not measured. The build and unit tests took under a minute, the spec check
-71 minutes (01:07 to 02:18), and the fault body_to_ground, which reruns the search at tt, 29.5 minutes after it
-(02:18 to 02:48), so the whole run took about 101 minutes.
+The times below are from the clean-clone run of ``.ci/run`` of commit 37b8aa9 on 2026-12-25,
+with an empty HOME and no other runs on the machine, read by ``python3 tools/cpu_times.py
+build/signoff/coorec`` in the clone. Wall minutes run from the first to the last file of each run
+folder. Processor minutes are the sums of cpu_seconds.txt, in which the command benches (harvest,
+search, leakage) record each ngspice run's processor time; the deck benches that signoff runs
+itself (rail, decide, offset, bank) record none, and their one ngspice run's wall time stands in
+for it, an upper bound, since signoff ran up to eight benches at once and each of the harvest
+and search benches runs up to six settling runs side by side.
 
-.. list-table::
+.. list-table:: Wall minutes (processor minutes)
    :header-rows: 1
 
    * - Bench
@@ -88,35 +87,35 @@ amount that was not measured. The build and unit tests took under a minute, the 
      - ss_cold
      - ff_hot
    * - harvest, -15 dBm
-     - 59.2
-     - 44.3 (failed after 10 settling rounds)
-     - 59.1
+     - 12.5 (17.5)
+     - 6.7 (8.6), failed after 10 settling rounds
+     - 8.4 (8.8)
    * - harvest, -5 dBm
-     - 15.6
-     - 14.2
-     - 27.8
+     - 5.0 (5.4)
+     - 5.1 (5.4)
+     - 4.3 (4.8)
    * - harvest, -20 dBm
-     - 24.0 (failed, no code started)
-     - 10.7 (failed, no code started)
-     - 17.5
+     - 2.8 (1.3), no code started
+     - 2.0 (1.2), no code started
+     - 5.5 (8.1)
    * - search (settling, then the whole circuit)
-     - 70.6
-     - 36.2 (failed in the settling)
-     - 66.4
+     - 25.8 (22.6)
+     - 6.9 (8.6), failed in the settling
+     - 24.4 (18.7)
    * - rail (25 ps)
-     - 4.7
-     - 4.4
-     - 4.4
+     - 3.7
+     - 3.8
+     - 3.8
    * - decide
-     - 3.4
-     - 3.9
-     - 2.9
+     - 2.3
+     - 2.7
+     - 2.1
    * - leakage
-     - 3.7
-     - 4.2
-     - 3.7
+     - 3.5 (3.3)
+     - 3.6 (3.5)
+     - 3.5 (3.2)
    * - offset, 30 samples
-     - 9.4 in all
+     - 15.3 in all, 0.4 to 0.9 a sample
      -
      -
    * - bank
@@ -124,12 +123,20 @@ amount that was not measured. The build and unit tests took under a minute, the 
      - under 0.1
      - under 0.1
 
-The sum of the runs' wall times is about 490 minutes. The CPU time of each process was not
-recorded in this run; with the side-by-side approach runs it is larger than the wall time.
+The whole run took 29 minutes from the clone to its last line (06:13 to 06:42): the build and
+unit tests under a minute, the spec check 25.9 minutes (1551 s as signoff reports it), and the
+fault body_to_ground, which reruns pce_m5 with three harvest runs at -5 dBm, 2.9 minutes (172 s;
+2.8 minutes of wall time and 5.2 to 5.4 processor minutes a run). The recorded ngspice processor
+time is 121.0 minutes in the spec check and 15.9 minutes in the fault run; with the deck benches'
+wall times (34 minutes) the simulation CPU of the whole run is at most about 171 minutes, which a
+machine with two cores would take at least about 85 minutes to run.
 
-The long poles are the harvest at -15 dBm and the search, whose settling rounds follow a slow
-mode of the rectifier's bias, and the whole-circuit run, which took about 40 minutes of wall
-time at tt with the machine loaded against about 15 minutes alone. A first clean-clone run with
-the harvest at 25 ps was stopped after 25 minutes with most settling runs unfinished. CI stays
-over its 45-minute bound, and the item is open in signoff/pending. A faster settling of the bias
-is the way to shorten it without dropping a corner or a row.
+The long pole is the search at tt and ff_hot: about 5 minutes of settling on the rectifier and
+bank alone and then the whole circuit over 4.65 us, of which the logic's 640 transistors take
+most (see the cost per RF cycle). The harvest benches take 2 to 12.5 minutes now that the
+staircase and the first settling rounds run without the idle samplers and comparator and the
+start-up run stops once it has passed its level (whole-circuit design notes, settling runs on
+the rectifier and bank alone). The clean-clone run of 4dc5488, before these changes, took about
+101 minutes (spec check 71 minutes, the fault, then on function_tt, 29.5 minutes), with scratch
+runs on the machine during its first hour; the harvest at -15 dBm then took 59 minutes of wall
+time at tt and the search 71 minutes.

@@ -23,48 +23,52 @@ First review
      - serious
      - Two identical samplers on the two comparator inputs, so the kick is common mode.
      - decide bench, row kickback_offset (offset_mean_mv at most 3 mV) at every corner; search_clocks
-     - met in the first circuit (0.56 mV); with the rectifier's output resistance in the decide
-       bench the decisions are wrong at every corner, listed
+     - kickback_offset 0.56, 0.56 and 1.69 mV at tt, ss_cold and ff_hot, met; search_clocks
+       code_error 0 at tt and ff_hot, no figure at ss_cold (settling failed), listed
    * - R2
      - ``done`` is sampled by the edge that clears it, so every step can read as a fall.
      - serious
      - The comparator latch holds ``up`` and ``done`` until the next rising edge of its clock.
      - search bench, row undecided (undecided_clocks at most 0) at every corner
-     - 0 at ff_hot; no figure at tt and ss_cold, where the search's settling failed
+     - undecided_clocks 0 at tt and ff_hot; no figure at ss_cold, where the search's settling
+       failed; listed
    * - R3
      - PMOS comparator pair and transmission gate out of range at ss_cold for vout near 1 V.
      - serious
      - Each sampler halves its level by charge sharing; search range 0.2 V to 1.2 V.
      - decide bench at 0.2, 0.5, 0.8 and 1.2 V, row decide_time (decide_ns at most 50) at every corner
-     - right decisions within 29 ns at every corner, but wrong decisions make the row miss (F7)
+     - decide_time 8.3, 32.9 and 4.4 ns at tt, ss_cold and ff_hot, met
    * - R4
      - A dead comparator still passes search_clocks from one code below the best.
      - serious
      - undecided_clocks printed and held at 0; far starts as a make target.
-     - search bench row undecided; ``make far-start`` (b-3 and b+3) is written but has not been run;
-       the Icarus self-check covers a dead comparator on the RTL and the synthesised netlist
-     - Icarus: 17 passed, 0 failed (``make unit``)
+     - search bench row undecided; ``make far-start`` (b-3 and b+3) at every corner; the Icarus
+       self-check covers a dead comparator on the RTL and the synthesised netlist
+     - Icarus: 17 passed, 0 failed (``make unit``); far starts at ff_hot both ways and at tt from b+3
+       locked on b with code_error 0; at tt from b-3 and at ss_cold the settling failed before
+       the search (whole-circuit design notes); listed
    * - R5
      - Leakage read at the metastable point of a symmetric netlist reads far too high.
      - serious
      - vout held at 1.0 V, RF at -15 dBm for 2 us then removed with a 5 ns ramp, repeated half a
        period later, larger kept; the symmetric start printed beside it.
      - leakage bench at every corner, 85 C
-     - no figure: still changing 60 us after the RF stops at every corner; listed
+     - 1.05, 0.77 and 1.68 nA at tt, ss_cold and ff_hot, each settled and equal to the operating
+       point with the RF absent, met
    * - R6
      - Off bank switch nodes reach 2.4 V to 2.55 V at -5 dBm.
      - serious
      - Off switch nodes biased by a follower one threshold below vstore.
      - harvest bench, row device_stress (vmax_device at most 1.98 V at -5 dBm) at every corner
-     - off switches within 1.42 V; 2.005 V at ff_hot on an on switch; listed
+     - off switches within 1.42 V; 2.009 V at ff_hot on an on switch; listed
    * - R7
      - The -15 dBm chain did not close.
      - serious
      - Chain restated with the balun at most 1 dB and the bank at least 50 kohm.
      - harvest prints vdiff_peak and prect_uw; bank bench prints capacitance and parallel resistance
        at every code (rows bank_range, bank_lsb, bank_steps, bank_loss)
-     - bank loss 53.7 kohm at ss_cold, met at every corner; 0.435 V peak and 12.5 uW into the
-       rectifier at ff_hot
+     - bank loss 74.4, 53.7 and 86.3 kohm at tt, ss_cold and ff_hot, met; 0.468 V differential
+       peak and 10.2 uW into the rectifier at tt, -15 dBm
    * - R8
      - The model had no transistor data at the pad extremes.
      - serious
@@ -77,7 +81,7 @@ First review
      - Search bench as settled runs of rectifier and bank, then the whole circuit from the settled
        state, rst_n released at the first rising edge, stop one clock after the lock.
      - doc/cpu.rst
-     - see doc/cpu.rst
+     - search at tt 25.8 minutes of wall time, the whole CI run 29 minutes (doc/cpu.rst)
    * - R10
      - A carry reads as a fall while bit 3's nodes settle.
      - minor
@@ -89,7 +93,8 @@ First review
      - minor
      - 1 uW carried for bank recharge.
      - search bench, row search_power at typical
-     - no tt figure (the settling failed); bank share 2.00 uW at ff_hot; listed
+     - search_power 4.66 uW at tt with the bank's share 0.54 uW, met; bank share 2.00 uW at
+       ff_hot
 
 Second review
 -------------
@@ -111,14 +116,17 @@ Second review
      - Gates on their own MIM capacitors from the opposite leg (attempt 2, clamped; attempt 3,
        biased from vstore by replica devices), recorded in the RF core design notes.
      - harvest bench rows vout_m15 and function through the search bench
-     - still open: the row is unmet, see signoff/pending
+     - replica bias built; vout_m15 0.533 V at tt and 0.598 V at ff_hot, function 0.595 V and
+       0.627 V; neither settles at ss_cold; listed
    * - 2
      - Halving doubles the comparator offset at vout, and no search run includes mismatch.
      - serious
-     - Offset cancellation before the search, and search and model runs with plus and minus
-       3 sigma of residual offset, are not built.
-     - none yet
-     - still open, listed in signoff/pending
+     - Search runs with plus and minus 3 sigma of comparator offset; offset cancellation only if
+       they miss the search rows.
+     - ``make offset-search`` (search at tt with one comparator input device shifted by plus and
+       minus 14.3 mV); the model's runs come with the model
+     - both searches at tt locked on b with code_error 0 (comparator design notes), so no
+       cancellation is added; the model's runs are not built (model rows in signoff/pending)
    * - 3
      - Capacitance-only extraction hides the RF wiring loss that decides the -15 dBm row.
      - serious
@@ -178,7 +186,7 @@ budgets were revised from it.
      - The staircase only ranks the codes. The best code and its neighbours are run at a fixed
        code from below and above and count only when both agree within 1%.
      - harvest and search benches; tests of the settling rule in benches/tests
-     - fixed in the benches: a warm two-pass staircase ranks, approaches from both sides settle; in the clean-clone run tt and ff_hot settle (0.532 V and 0.598 V at -15 dBm), ss_cold does not settle in 10 rounds; listed
+     - fixed in the benches: a warm two-pass staircase ranks, approaches from both sides settle, first on the rectifier and bank alone and then with the idle load; in the clean-clone run tt and ff_hot settle (0.533 V and 0.598 V at -15 dBm), ss_cold does not settle in 10 rounds; listed
    * - F4
      - The PMOS gates have no drive at ss_cold (threshold 0.94 V against a 0.76 V to 0.87 V
        source-gate peak), so the output stayed near 0.2 V.
@@ -186,7 +194,7 @@ budgets were revised from it.
      - PMOS gates biased one replica Vsg below the stage output from a negative rail made from the
        RF.
      - harvest at ss_cold, rows vout_m15 and function
-     - built; ss_cold reaches about 0.31 V at code 8 (not settled) against 0.5 V, the rail giving only -0.23 V; listed with three recorded attempts
+     - built; ss_cold reaches about 0.31 V at code 8 (between 0.307 and 0.317 V, not settled) against 0.5 V, the rail giving only -0.23 V; listed with three recorded attempts
    * - F5
      - With the RF removed the NMOS bias from vstore stays on, so each stage conducts in reverse
        (about 340 nA a branch at ff_hot), and the bench kept the larger signed reading.
@@ -236,14 +244,14 @@ budgets were revised from it.
      - minor
      - Every figure taken from one run's report.
      - README, signoff/pending, this table
-     - fixed: README, signoff/pending and this table take their figures from the clean-clone run of commit 4dc5488
+     - fixed: README, signoff/pending and this table take their figures from the clean-clone run of commit 37b8aa9
    * - F12
      - CI took 83 minutes, the search at ff_hot alone 81.
      - serious
      - Default solver without the diodes' current, the search stopped one clock after the lock,
        settled readings that start near the answer; CI at most 45 minutes.
      - doc/cpu.rst from the clean-clone run
-     - not met: about 101 minutes with scratch runs on the machine (spec check 71 minutes); listed as ci_time
+     - met: the clean-clone run of 37b8aa9 took 29 minutes (spec check 25.9 minutes, the fault 2.9 minutes), with the settling runs first on the rectifier and bank alone and the start-up run stopped past its level; 101 minutes before these changes
    * - P1
      - One unloaded stage makes at most -0.55 V, while the PMOS gates need about -0.85 V at
        start-up.
@@ -259,13 +267,13 @@ budgets were revised from it.
      - Gate DC returns to the sources, references enabled only with RF, the bias following the RF
        level in both directions.
      - leakage bench; settle_ns toward and away from the best code
-     - gate returns built and the leakage settles; settle_ns 640 ns at tt and 330 ns at ff_hot, none at ss_cold; listed
+     - gate returns built and the leakage settles; settle_ns 930 ns at tt and 300 ns at ff_hot, none at ss_cold; the slow part is the PMOS gate offset, three attempts recorded (RF core design notes); listed
    * - P3
      - The bias offset adds to every gate-drain peak, about 2.47 V at -5 dBm and ss_cold.
      - high
      - The offset shrinks as the swing grows.
      - harvest at -5 dBm, row device_stress at every corner
-     - vmax_device 1.829 V at tt, 1.645 V at ss_cold, 2.005 V at ff_hot (an on bank switch at the full supply); listed
+     - vmax_device 1.828 V at tt, 1.647 V at ss_cold, 2.009 V at ff_hot (an on bank switch at the full supply); listed
    * - P4
      - A slope rule passes any tail slower than 100 us.
      - high
@@ -278,7 +286,7 @@ budgets were revised from it.
      - Approaches start near the answer, start-up from 0 V only at the best code, budgets from
        measured times.
      - doc/cpu.rst
-     - see doc/cpu.rst: the harvest at -15 dBm took about an hour at tt and ff_hot on a loaded machine
+     - the harvest at -15 dBm took 12.5, 6.7 (failed) and 8.4 minutes at tt, ss_cold and ff_hot in the clean-clone run of 37b8aa9 (doc/cpu.rst)
    * - P6
      - A settle limit of 800 ns lets hold_now read unsettled levels, a 3 sigma shift of one input
        device is not 3 sigma of offset, and a power row on part of the rail passes 6.77 uW.

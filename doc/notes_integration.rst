@@ -299,3 +299,40 @@ code 11, best code 10 and startup_us = 1.87, against 0.532 V, 10 and 1.86 us in 
 run of 4dc5488. The same bench took 59.2 minutes of wall time in that run and 33.6 minutes in
 the unfinished clean-clone run of 5e4b601, each with the machine loaded by the other benches. The runs with the load agreed after two rounds at
 every code. The settled band of code 10 was 0.5913 V to 0.5945 V, against 0.5895 V to 0.5952 V.
+
+Searches from three codes away
+------------------------------
+
+``make far-start`` runs the search bench from three codes below and above the best at every
+corner (``SEARCH_START_OFFSET=-3`` and ``3``, one corner a make with ``FAR_CORNERS``). With the
+benches as they now stand, on commit 37b8aa9's benches and schematics:
+
+.. list-table:: Searches from b-3 and b+3
+   :header-rows: 1
+
+   * - Corner, start
+     - Codes at the falling edges
+     - Result
+   * - tt, b-3
+     - none
+     - failed before the search: the start code 7 did not settle on the rectifier and bank alone
+       after 10 rounds (approaches ending at 0.1937 V and 0.1966 V, 1.5% apart)
+   * - tt, b+3 = 13
+     - 14 12 11 10 9 10 10
+     - locked at the sixth edge on b = 10, code_error 0, vout 0.595 V, p_store_uw 5.22
+   * - ss_cold, b-3 and b+3
+     - none
+     - failed before the search: code 7 of the neighbourhood did not settle (0.2579 V and
+       0.2739 V after 10 rounds), as in the search from b-1 (see vout_m15)
+   * - ff_hot, b-3 = 9
+     - 10 11 12 13 11 12 12
+     - locked at the sixth edge on b = 12, code_error 0, vout 0.627 V, p_store_uw 12.31
+   * - ff_hot, b+3 = 15
+     - 14 13 12 11 13 12 12
+     - locked at the sixth edge on b = 12, code_error 0, vout 0.627 V, p_store_uw 12.60
+
+Every search that ran locked on the best code within six clocks. At tt the search from b-3 did
+not run, because its start code sits low on the slope of the match (about 0.19 V), where the
+slow mode of the bias keeps the two approaches 1.5% apart after ten rounds. The search power
+from b+3 at tt (5.22 uW over six clocks, the bank's share 0.96 uW against 0.54 uW from b-1) is
+above the row's 5 uW, which the row judges from b-1 only.

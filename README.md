@@ -16,17 +16,17 @@ Coorec is an 800 MHz RF energy-harvesting rectifier IP for battery-free sensor t
 
 ## Results
 
-The table is signoff's table of the clean-clone run of `.ci/run` on 2026-12-24 and 25 (commit 4dc5488), in which the spec check took 71 minutes. That run ended SIGNOFF FAIL, because the fault body_to_ground was not caught and was not yet listed. signoff/pending was written from its report afterwards: the fault is now a listed miss, search_power (met in that run) left the list, and every failing item of the run stands in it. Nothing that the run simulates has changed since, and .ci/run has not been run again on the later commits. Every figure is from the schematic at a 50 ps maximum step (the rail at 25 ps), which from one state at tt reads the output about 1.7% high against shorter steps (see the whole-circuit design notes). Nothing is drawn or extracted yet, and the model, logic bench and flow are not built. signoff marks a row "not measured" when any corner gave no figure; at ss_cold the harvest and search settling of code 8 stopped after ten rounds, which takes the ss_cold rows with it.
+The table is signoff's table of the clean-clone run of `.ci/run` on 2026-12-25 (commit 37b8aa9), with an empty HOME and nothing else on the machine. The whole run took 29 minutes: the spec check 25.9 minutes and the fault body_to_ground 2.9 minutes. It ended SIGNOFF OPEN: every failing item stands in signoff/pending, the fault body_to_ground is a listed miss, and the later commits change only documents. Every figure is from the schematic at a 50 ps maximum step (the rail at 25 ps). From one state 50 ps reads the output 1.3% high at tt and 2.1% high at ff_hot against 12.5 ps, which leaves pce_m5 at ff_hot (15.50%) with no margin for the step's error (time_step in signoff/pending and the whole-circuit design notes). Nothing is drawn or extracted yet, and the model, logic bench and flow are not built. signoff marks a row "not measured" when any corner gave no figure; at ss_cold the harvest and search settling of code 7 stopped after ten rounds, which takes the ss_cold rows with it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | whole circuit at -15 dBm into 100 kohm, output once the search holds, typical | at least 0.5 | 0.59513 | V | tt | 0.59513 | 0.59513 | met on the schematic |
 | whole circuit at -15 dBm into 100 kohm, output once the search holds | at least 0.5 |  | V |  |  |  | not measured |
 | search started one code below the best, distance from the best code from the fourth clock on | at most 1 |  | codes |  |  |  | not measured |
-| storage rail power of hold, comparator and logic during the search | at most 5 | 4.6611 | uW | tt | 4.6611 | 4.6611 | met on the schematic |
+| storage rail power of hold, comparator and logic during the search | at most 5 | 4.6612 | uW | tt | 4.6612 | 4.6612 | met on the schematic |
 | output at -15 dBm and 800 MHz into 100 kohm, lowest of the best code and its two neighbours | at least 0.5 |  | V |  |  |  | not measured |
-| output power over available source power at -5 dBm into 10 kohm, lowest of the best code and its two neighbours | at least 15 | 15.5 | % | ff_hot prf_dbm=-5 rload=10000 | 15.5 | 17.497 | met on the schematic |
-| efficiency at -5 dBm into 10 kohm, typical | at least 25 | 16.353 | % | tt prf_dbm=-5 rload=10000 | 16.353 | 16.353 | missed on the schematic (stretch) |
+| output power over available source power at -5 dBm into 10 kohm, lowest of the best code and its two neighbours | at least 15 | 15.498 | % | ff_hot prf_dbm=-5 rload=10000 | 15.498 | 17.694 | met on the schematic |
+| efficiency at -5 dBm into 10 kohm, typical | at least 25 | 16.356 | % | tt prf_dbm=-5 rload=10000 | 16.356 | 16.356 | missed on the schematic (stretch) |
 | output at -20 dBm into 100 kohm | at least 0.25 |  | V |  |  |  | not measured (stretch) |
 | current into the output held at 1.0 V with RF removed, at 85 C | at most 200 | 1.6791 | nA | ff_hot temp=85 | 0.76818 | 1.6791 | met on the schematic |
 | untrimmed comparator offset sigma at 0.5 V common mode, schematic mismatch | at most 8 | 4.7698 | mV | tt, sigma of 30 samples | 4.7698 | 4.7698 | met on the schematic |
@@ -41,7 +41,7 @@ The table is signoff's table of the clean-clone run of `.ci/run` on 2026-12-24 a
 | comparator decision after firing, 9 mV step at vout from 0.2 V to 1.2 V | at most 50 | 32.864 | ns | ss_cold | 4.382 | 32.864 | met on the schematic |
 | magnitude of the mean offset referred to vout with both samplers in place | at most 3 | 1.6875 | mV | ff_hot | 0.5625 | 1.6875 | met on the schematic |
 | clocks of the search in which the logic saw no done | at most 0 |  | clocks |  |  |  | not measured |
-| largest voltage across any two terminals of a rectifier or bank device at -5 dBm | at most 1.98 | 2.0054 | V | ff_hot prf_dbm=-5 rload=10000 | 1.645 | 2.0054 | missed on the schematic |
+| largest voltage across any two terminals of a rectifier or bank device at -5 dBm | at most 1.98 | 2.0086 | V | ff_hot prf_dbm=-5 rload=10000 | 1.6466 | 2.0086 | missed on the schematic |
 | negative rail of the pmos gate bias, settled from 0 V at -15 dBm with its real load | at most -1 |  | V |  |  |  | not measured |
 | time after a one-code step toward and away from the best code until vout stays within 2 mV of its settled level | at most 400 |  | ns |  |  |  | not measured |
 | time from 0 V on every rectifier node to 90% of the settled output at the best code | at most 50 |  | us |  |  |  | not measured |
@@ -55,10 +55,10 @@ Figures at each corner in that run (harvest, search, rail and leakage benches, r
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| harvest at -15 dBm into 100 kohm: vout (lowest of the best code and its neighbours) | 0.532 V (best code 10) | not settled (code 8 between 0.305 and 0.317 V after 10 rounds) | 0.598 V (best code 12) |
-| harvest at -15 dBm: startup_us, settle_ns | 1.86 us, 640 ns (not within 2 mV at the end of the step run) | none | 0.60 us, 330 ns |
-| harvest at -5 dBm into 10 kohm: pce_pct, vmax_device | 16.35%, 1.829 V | 17.50%, 1.645 V | 15.50%, 2.005 V |
-| harvest at -20 dBm: vout | no code started (staircase at most 0.016 V) | no code started (at most 0.006 V) | 0.134 V (code 13) |
+| harvest at -15 dBm into 100 kohm: vout (lowest of the best code and its neighbours) | 0.533 V (best code 10) | not settled (code 7 between 0.258 and 0.274 V, code 8 between 0.307 and 0.317 V after 10 rounds) | 0.598 V (best code 12) |
+| harvest at -15 dBm: startup_us, settle_ns | 1.87 us, 930 ns | none | 0.60 us, 300 ns |
+| harvest at -5 dBm into 10 kohm: pce_pct, vmax_device | 16.36%, 1.828 V | 17.69%, 1.647 V | 15.50%, 2.009 V |
+| harvest at -20 dBm: vout | no code started (staircase at most 0.017 V) | no code started (at most 0.006 V) | 0.134 V (best code 13) |
 | search: codes at the five falling edges, vout | 10 11 9 10 10 from 9, 0.595 V | none (settling failed) | 12 13 11 12 12 from 11, 0.627 V |
 | search: code_error, undecided_clocks | 0, 0 | none | 0, 0 |
 | search: storage power, and its shares (rectifier, bank, samplers, comparator, logic) | 4.66 uW (1.34, 0.54, 0.69, 0.63, 1.46 uW) | none | 12.19 uW (4.29, 2.00, 2.12, 1.85, 1.93 uW) |
