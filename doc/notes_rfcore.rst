@@ -1131,3 +1131,52 @@ length of the run. In the clean-clone run of 37b8aa9 it read 930 ns at tt (568 n
 toward code 10, 930 ns for the step away from it to code 9, whose output creeps down to 0.5653 V
 at the end of the run, 0.4 mV inside the top of the band of 0.5606 V to 0.5637 V plus 2 mV) and
 300 ns at ff_hot.
+
+Stage voltages in the clean-clone run of 37b8aa9
+------------------------------------------------
+
+End states of the approach from below at the best code in the harvest bench (the run with the
+idle load that gave the level; at ss_cold -15 dBm the tenth and last run on the rectifier and
+bank alone, not settled):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, power, code
+     - s1 (V)
+     - s2 (V)
+     - vout (V)
+     - vneg (V)
+   * - tt, -15 dBm, 10
+     - 0.113
+     - 0.327
+     - 0.591
+     - -0.240
+   * - ss_cold, -15 dBm, 8
+     - 0.022
+     - 0.089
+     - 0.307
+     - -0.218
+   * - ff_hot, -15 dBm, 12
+     - 0.193
+     - 0.405
+     - 0.627
+     - -0.340
+   * - tt, -5 dBm, 7
+     - 0.228
+     - 0.475
+     - 0.729
+     - -0.548
+   * - ss_cold, -5 dBm, 5
+     - 0.217
+     - 0.482
+     - 0.759
+     - -0.520
+   * - ff_hot, -5 dBm, 9
+     - 0.229
+     - 0.467
+     - 0.708
+     - -0.591
+
+Stage 1 gives 19% to 32% of the output in every case but ss_cold at -15 dBm, where it gives 7%:
+there the PMOS of the lower stages get too little drive from a rail at -0.22 V.
