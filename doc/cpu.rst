@@ -55,7 +55,8 @@ rectifier keeps the pocket junctions as capacitors.
      - about 240 ms
    * - rectifier and bank with the idle samplers and comparator on vout (the harvest bench's
        fixed-code deck), sparse solver, 50 ps maximum step
-     - copy of the harvest step run at tt of the clean-clone run of 5e4b601, 200 ns, machine quiet
+     - copy of the harvest step run at tt of the unfinished clean-clone run of 5e4b601, 200 ns,
+       machine quiet
      - 53 ms
    * - rectifier and bank alone, the same deck without the samplers and comparator
      - the same copy

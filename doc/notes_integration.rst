@@ -147,7 +147,7 @@ runs at 50 ps, the harvest staircase included, and the item stays open in signof
 CPU figures are with other runs on the machine.
 
 The same comparison at the other corners started from the end state of a settling run of the
-clean-clone run of 5e4b601 (ff_hot code 12, the settled best code; ss_cold code 8, from its
+unfinished clean-clone run of 5e4b601 (ff_hot code 12, the settled best code; ss_cold code 8, from its
 tenth round, not settled) and ran 3 us with the harvest bench's fixed-code deck and signoff's
 start-up settings:
 
@@ -272,7 +272,7 @@ Settling runs on the rectifier and bank alone
 Most of the CPU of a clean-clone run went into the settling runs of the harvest and search
 benches, and most of each run into the idle samplers and comparator: a 200 ns copy of the harvest
 step run at tt took 8.4 s of ngspice analysis time with them on vout and 2.1 s without, with the
-same 4029 time points (scratch copies of the deck of the clean-clone run of 5e4b601, with
+same 4029 time points (scratch copies of the deck of the unfinished clean-clone run of 5e4b601, with
 signoff's start-up settings). Their 172 transistors are 70% of the deck's, and their load on
 vout is small once the output has settled: in that run the settled levels at tt with the load
 (harvest bench) were 0.5895 V to 0.5952 V at code 10, 0.5322 V to 0.5351 V at code 11 and

@@ -1051,7 +1051,7 @@ Settling after a code step
 
 settle_time is missed at tt: in the harvest bench at tt and -15 dBm the output after the step
 from code 10 to code 9 was still outside 2 mV of the settled band of code 9 at the end of the
-step run. Scratch copies of that step run (the deck of the clean-clone run of 5e4b601, with the
+step run. Scratch copies of that step run (the deck of the unfinished clean-clone run of 5e4b601, with the
 samplers and comparator taken off vout and the same initial state, plain ngspice with signoff's
 start-up settings, 50 ps) show where the time goes. The step is at 160 ns.
 
