@@ -92,7 +92,11 @@ CPU_LOCK = threading.Lock()
 
 
 def run_deck(text, name, folder, stops=False):
-    """Run one deck in folder with ngspice; a run that reports an error fails."""
+    """Run one deck in folder with ngspice; a run that reports an error fails.
+
+    With stops=True the deck holds a 'stop when' condition, and an interrupted run passes only
+    where ngspice reports that condition as met.
+    """
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
@@ -106,11 +110,12 @@ def run_deck(text, name, folder, stops=False):
     with CPU_LOCK, (folder / CPU_RECORD).open("a") as record:
         record.write(f"{name} {usage.ru_utime + usage.ru_stime:.2f}\n")
     log_text = log.read_text(errors="replace")
+    stopped = stops and "condition met" in log_text.lower()
     failed = []
     for line in log_text.splitlines():
         lower = line.lower().strip()
         if (lower.startswith(("error", "fatal")) or "timestep too small" in lower
-                or "aborted" in lower or (not stops and "simulation interrupted" in lower)):
+                or "aborted" in lower or (not stopped and "simulation interrupted" in lower)):
             failed.append(line)
     if process.returncode != 0 or failed:
         tail = "\n".join(log_text.splitlines()[-20:])

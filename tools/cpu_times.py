@@ -21,14 +21,18 @@ def processor_seconds(path):
         if not fields:
             continue
         try:
+            if len(fields) != 2:
+                raise ValueError
             total += float(fields[1])
-        except (IndexError, ValueError):
+        except ValueError:
             raise SystemExit(f"{path}:{number}: expected 'name seconds': {line.strip()!r}")
     return total
 
 
 def folder_times(folder):
     times = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
+    if not times:
+        raise SystemExit(f"{folder}: an empty run folder")
     record = folder / RECORD
     cpu = processor_seconds(record) if record.is_file() else None
     return min(times), max(times), cpu

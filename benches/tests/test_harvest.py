@@ -482,5 +482,30 @@ def test_run_deck_fails_on_a_failed_run(tmp_path, monkeypatch, body):
 
 
 def test_run_deck_allows_a_stop_only_where_asked(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, 'echo "tran simulation interrupted"\n')
+    fake_ngspice(tmp_path, monkeypatch, 'echo "3 : condition met: stop  when v(vout) > 0.5"\n'
+                                        'echo "tran simulation interrupted"\n')
     assert "interrupted" in harvest.run_deck("* deck\n.end\n", "stopped", tmp_path, stops=True)
+
+
+def test_run_deck_fails_an_interruption_without_its_stop_condition(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, 'echo "tran simulation interrupted"\n')
+    with pytest.raises(MeasureError, match="interrupted"):
+        harvest.run_deck("* deck\n.end\n", "stopped", tmp_path, stops=True)
+
+
+def test_startup_run_stops_past_its_level(tmp_path, monkeypatch):
+    test_bench = bench(tmp_path)
+    calls = []
+
+    def fake_run(text, name, folder, stops=False):
+        calls.append((text, stops))
+        t = np.linspace(0, 40 * CYCLE, 801)
+        np.savetxt(Path(folder) / f"{name}.txt", np.column_stack([t, 0.5 * t / t[-1], t, 1.8 + 0 * t]))
+        return ""
+
+    monkeypatch.setattr(harvest, "run_deck", fake_run)
+    test_bench.startup_trace(8, 0.5)
+    (text, stops), = calls
+    stop = float(re.search(r"^stop when v\(vout\) > (\S+)$", text, re.MULTILINE).group(1))
+    assert stop == pytest.approx(harvest.STARTUP_FRACTION * 0.5 + harvest.STARTUP_MARGIN)
+    assert stops and text.index("stop when") < text.index("\ntran ")

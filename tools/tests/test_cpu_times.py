@@ -35,9 +35,16 @@ def test_known_answer(tmp_path, capsys):
     assert "recorded ngspice processor time: 2.0 min" in out
 
 
-def test_garbled_record_fails(tmp_path):
-    run_folder(tmp_path, "harvest/tt", {"a.sp": 0}, "h01_staircase ninety\n")
+@pytest.mark.parametrize("record", ["h01_staircase ninety\n", "h01_staircase 90 s\n", "h01\n"])
+def test_garbled_record_fails(tmp_path, record):
+    run_folder(tmp_path, "harvest/tt", {"a.sp": 0}, record)
     with pytest.raises(SystemExit, match="expected 'name seconds'"):
+        cpu_times.main(["cpu_times.py", str(tmp_path)])
+
+
+def test_empty_run_folder_fails(tmp_path):
+    (tmp_path / "spec" / "harvest" / "tt").mkdir(parents=True)
+    with pytest.raises(SystemExit, match="empty run folder"):
         cpu_times.main(["cpu_times.py", str(tmp_path)])
 
 
