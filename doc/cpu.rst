@@ -71,7 +71,7 @@ leakage deck it took 37 of 92 CPU seconds for 8 us with no RF.
 Benches
 -------
 
-The times below are from the clean-clone run of ``.ci/run`` of commit 37b8aa9 on 2026-12-25,
+The times below are from the clean-clone run of ``.ci/run`` of commit 36d6671 on 2026-12-25,
 with an empty HOME and no other runs on the machine, read by ``python3 tools/cpu_times.py
 build/signoff/coorec`` in the clone. Wall minutes run from the first to the last file of each run
 folder. Processor minutes are the sums of cpu_seconds.txt, in which the command benches (harvest,
@@ -88,35 +88,35 @@ and search benches runs up to six settling runs side by side.
      - ss_cold
      - ff_hot
    * - harvest, -15 dBm
-     - 12.5 (17.5)
-     - 6.7 (8.6), failed after 10 settling rounds
-     - 8.4 (8.8)
+     - 13.2 (18.3)
+     - 6.6 (8.5), failed after 10 settling rounds
+     - 8.6 (8.9)
    * - harvest, -5 dBm
-     - 5.0 (5.4)
-     - 5.1 (5.4)
-     - 4.3 (4.8)
+     - 5.1 (5.3)
+     - 5.0 (5.3)
+     - 4.2 (5.1)
    * - harvest, -20 dBm
      - 2.8 (1.3), no code started
-     - 2.0 (1.2), no code started
-     - 5.5 (8.1)
+     - 2.4 (1.3), no code started
+     - 5.9 (9.2)
    * - search (settling, then the whole circuit)
-     - 25.8 (22.6)
-     - 6.9 (8.6), failed in the settling
-     - 24.4 (18.7)
+     - 28.2 (24.9)
+     - 6.6 (8.5), failed in the settling
+     - 25.4 (19.4)
    * - rail (25 ps)
-     - 3.7
-     - 3.8
-     - 3.8
+     - 4.1
+     - 4.1
+     - 4.1
    * - decide
-     - 2.3
-     - 2.7
-     - 2.1
+     - 2.5
+     - 3.0
+     - 2.2
    * - leakage
-     - 3.5 (3.3)
-     - 3.6 (3.5)
-     - 3.5 (3.2)
+     - 3.9 (3.7)
+     - 4.1 (4.1)
+     - 3.4 (3.5)
    * - offset, 30 samples
-     - 15.3 in all, 0.4 to 0.9 a sample
+     - 17.0 in all, 0.4 to 0.9 a sample
      -
      -
    * - bank
@@ -124,17 +124,18 @@ and search benches runs up to six settling runs side by side.
      - under 0.1
      - under 0.1
 
-The whole run took 29 minutes from the clone to its last line (06:13 to 06:42): the build and
-unit tests under a minute, the spec check 25.9 minutes (1551 s as signoff reports it), and the
-fault body_to_ground, which reruns pce_m5 with three harvest runs at -5 dBm, 2.9 minutes (172 s;
-2.8 minutes of wall time and 5.2 to 5.4 processor minutes a run). The recorded ngspice processor
-time is 121.0 minutes in the spec check and 15.9 minutes in the fault run; with the deck benches'
-wall times (34 minutes) the simulation CPU of the whole run is at most about 171 minutes, which a
-machine with two cores would take at least about 85 minutes to run.
+The whole run took 31 minutes from the clone to its last line (07:02 to 07:33): the build and
+unit tests under a minute, the spec check 28.2 minutes (1692 s as signoff reports it), and the
+fault body_to_ground, which reruns pce_m5 with three harvest runs at -5 dBm, 3.0 minutes (177 s;
+2.9 minutes of wall time and 5.3 to 5.5 processor minutes a run). The recorded ngspice processor
+time is 127.1 minutes in the spec check and 16.3 minutes in the fault run; with the deck benches'
+wall times (37 minutes) the simulation CPU of the whole run is at most about 180 minutes, which a
+machine with two cores would take at least about 90 minutes to run. The clean-clone run of the
+earlier commit 37b8aa9, with the same figures, took 29 minutes (spec check 25.9 minutes).
 
 The long pole is the search at tt and ff_hot: about 5 minutes of settling on the rectifier and
 bank alone and then the whole circuit over 4.65 us, of which the logic's 640 transistors take
-most (see the cost per RF cycle). The harvest benches take 2 to 12.5 minutes now that the
+most (see the cost per RF cycle). The harvest benches take 2.4 to 13.2 minutes now that the
 staircase and the first settling rounds run without the idle samplers and comparator and the
 start-up run stops once it has passed its level (whole-circuit design notes, settling runs on
 the rectifier and bank alone). The clean-clone run of 4dc5488, before these changes, took about

@@ -81,7 +81,7 @@ First review
      - Search bench as settled runs of rectifier and bank, then the whole circuit from the settled
        state, rst_n released at the first rising edge, stop one clock after the lock.
      - doc/cpu.rst
-     - search at tt 25.8 minutes of wall time, the whole CI run 29 minutes (doc/cpu.rst)
+     - search at tt 28.2 minutes of wall time, the whole CI run 31 minutes (doc/cpu.rst)
    * - R10
      - A carry reads as a fall while bit 3's nodes settle.
      - minor
@@ -244,14 +244,14 @@ budgets were revised from it.
      - minor
      - Every figure taken from one run's report.
      - README, signoff/pending, this table
-     - fixed: README, signoff/pending and this table take their figures from the clean-clone run of commit 37b8aa9
+     - fixed: README, signoff/pending and this table take their figures from the clean-clone run of commit 36d6671
    * - F12
      - CI took 83 minutes, the search at ff_hot alone 81.
      - serious
      - Default solver without the diodes' current, the search stopped one clock after the lock,
        settled readings that start near the answer; CI at most 45 minutes.
      - doc/cpu.rst from the clean-clone run
-     - met: the clean-clone run of 37b8aa9 took 29 minutes (spec check 25.9 minutes, the fault 2.9 minutes), with the settling runs first on the rectifier and bank alone and the start-up run stopped past its level; 101 minutes before these changes
+     - met: the clean-clone run of 36d6671 took 31 minutes (spec check 28.2 minutes, the fault 3.0 minutes), with the settling runs first on the rectifier and bank alone and the start-up run stopped past its level; 101 minutes before these changes
    * - P1
      - One unloaded stage makes at most -0.55 V, while the PMOS gates need about -0.85 V at
        start-up.
@@ -286,7 +286,7 @@ budgets were revised from it.
      - Approaches start near the answer, start-up from 0 V only at the best code, budgets from
        measured times.
      - doc/cpu.rst
-     - the harvest at -15 dBm took 12.5, 6.7 (failed) and 8.4 minutes at tt, ss_cold and ff_hot in the clean-clone run of 37b8aa9 (doc/cpu.rst)
+     - the harvest at -15 dBm took 13.2, 6.6 (failed) and 8.6 minutes at tt, ss_cold and ff_hot in the clean-clone run of 36d6671 (doc/cpu.rst)
    * - P6
      - A settle limit of 800 ns lets hold_now read unsettled levels, a 3 sigma shift of one input
        device is not 3 sigma of offset, and a power row on part of the rail passes 6.77 uW.

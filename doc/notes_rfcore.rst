@@ -1127,12 +1127,12 @@ gate offset set by a path of lower resistance that does not load the rail, which
 row stays in signoff/pending with these figures.
 
 The bench's step run now lasts 1.6 us, so that settle_ns is a measured time rather than the
-length of the run. In the clean-clone run of 37b8aa9 it read 930 ns at tt (568 ns for the step
+length of the run. In the clean-clone runs of 37b8aa9 and 36d6671 it read 930 ns at tt (568 ns for the step
 toward code 10, 930 ns for the step away from it to code 9, whose output creeps down to 0.5653 V
 at the end of the run, 0.4 mV inside the top of the band of 0.5606 V to 0.5637 V plus 2 mV) and
 300 ns at ff_hot.
 
-Stage voltages in the clean-clone run of 37b8aa9
+Stage voltages in the clean-clone run of 36d6671
 ------------------------------------------------
 
 End states of the approach from below at the best code in the harvest bench (the run with the

@@ -16,7 +16,7 @@ Coorec is an 800 MHz RF energy-harvesting rectifier IP for battery-free sensor t
 
 ## Results
 
-The table is signoff's table of the clean-clone run of `.ci/run` on 2026-12-25 (commit 37b8aa9), with an empty HOME and nothing else on the machine. The whole run took 29 minutes: the spec check 25.9 minutes and the fault body_to_ground 2.9 minutes. It ended SIGNOFF OPEN: every failing item stands in signoff/pending, the fault body_to_ground is a listed miss, and the later commits change only documents and the reasons written in signoff/pending, not its keys. Every figure is from the schematic at a 50 ps maximum step (the rail at 25 ps). From one state 50 ps reads the output 1.3% high at tt and 2.1% high at ff_hot against 12.5 ps, which leaves pce_m5 at ff_hot (15.50%) with no margin for the step's error (time_step in signoff/pending and the whole-circuit design notes). Nothing is drawn or extracted yet, and the model, logic bench and flow are not built. signoff marks a row "not measured" when any corner gave no figure; at ss_cold the harvest and search settling of code 7 stopped after ten rounds, which takes the ss_cold rows with it.
+The table is signoff's table of the clean-clone run of `.ci/run` on 2026-12-25 (commit 36d6671), with an empty HOME and nothing else on the machine. The whole run took 31 minutes: the spec check 28.2 minutes and the fault body_to_ground 3.0 minutes. The clean-clone run of the earlier commit 37b8aa9 gave the same table and the same figures at every corner in 29 minutes. It ended SIGNOFF OPEN: every failing item stands in signoff/pending, the fault body_to_ground is a listed miss, and the later commits change only documents and the reasons written in signoff/pending, not its keys. Every figure is from the schematic at a 50 ps maximum step (the rail at 25 ps). From one state 50 ps reads the output 1.3% high at tt and 2.1% high at ff_hot against 12.5 ps, which leaves pce_m5 at ff_hot (15.50%) with no margin for the step's error (time_step in signoff/pending and the whole-circuit design notes). Nothing is drawn or extracted yet, and the model, logic bench and flow are not built. signoff marks a row "not measured" when any corner gave no figure; at ss_cold the harvest and search settling of code 7 stopped after ten rounds, which takes the ss_cold rows with it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
