@@ -2,17 +2,29 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 STDCELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON ?= python3
 export TMPDIR := /tmp
 
 LEAVES := rectifier cap_bank sample_hold comparator
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/search_logic.spice
+DRAWN := rectifier cap_bank
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+EXTRACTED := $(DRAWN:%=build/pex/%.spice)
+PICTURES := $(DRAWN:%=doc/layout_%.png)
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists sim test unit far-start offset-search crossings startup clean
+.PHONY: all netlists layouts extracted pictures sim test unit far-start offset-search crossings startup clean
 
-all: netlists
+all: netlists layouts
 
 netlists: $(NETLISTS)
+
+layouts: $(LAYOUTS)
+
+extracted: $(EXTRACTED)
+
+pictures: $(PICTURES)
 
 # xschem needs a .xschem folder in HOME, and undo in memory when runs start together
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
@@ -20,6 +32,27 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# magic runs in the build folder, so whatever it writes besides the GDS stays there
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1 \
+	  || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { tail -20 $(@D)/$*.log; echo "magic wrote no $@"; exit 1; }
+
+# magic's flat extraction, with the rf route resistance and the pocket junctions added
+POCKETS_rectifier := --pockets build/layout/rectifier.pockets
+BLOCKS_rectifier := --blocks x1=x1_ x2=x2_ x3=x3_ rail1=xrail_ rail2=xrail_
+BLOCKS_cap_bank := --blocks bank=
+build/pex/%.spice: build/layout/%.gds build/netlist/%.spice layout/annotate.py layout/route_resistance.py
+	signoff extract signoff/$*.toml $* -D pex= --to build/extracted
+	$(PYTHON) layout/annotate.py build/extracted/$*.spice $* $@ --routes build/layout/$*.routes \
+	  --ports rfp rfn $(BLOCKS_$*) $(POCKETS_$*)
+
+# committed pictures, remade only by hand with make pictures
+doc/layout_%.png: build/layout/%.gds tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py $< $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp $@
 
 build/synth/search_logic.v: rtl/search_logic.sv rtl/synth.tcl
 	@mkdir -p $(@D)
@@ -34,12 +67,12 @@ sim: netlists
 	signoff sim signoff/coorec.toml search --corner tt
 
 unit: build/synth/search_logic.v
-	$(PYTHON) -m pytest -q benches/tests tools/tests
+	$(PYTHON) -m pytest -q benches/tests tools/tests layout/tests
 	tests/rtl/run.sh
 	tests/rtl/run.sh gates
 	tests/junction/run.sh
 
-test: netlists unit
+test: netlists extracted unit
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \

@@ -130,10 +130,12 @@ Second review
    * - 3
      - Capacitance-only extraction hides the RF wiring loss that decides the -15 dBm row.
      - serious
-     - When rectifier and cap_bank are drawn, their RF nets get resistance (or series resistors
-       from the drawn routes and vias) in the extracted benches.
-     - none yet
-     - not built yet (no layout), listed in signoff/pending
+     - The layout scripts record every RF route (width, length, cut counts), and layout/annotate.py
+       puts the route resistance into the extracted netlists that every bench simulates.
+     - layout/route_resistance.py and layout/annotate.py with their tests in ``make unit``;
+       every extracted bench (doc/extraction.rst)
+     - route resistance in every extracted bench; it takes bank_loss from 66.2 to 38.0 kohm at tt
+       (upper bound where units share a path), listed with vout_m15 and pce_m5
    * - 4
      - Search power averaged over locked clocks passes a circuit that draws too much while it
        searches.
@@ -178,7 +180,7 @@ budgets were revised from it.
      - Every pocket junction is kept as its capacitance at the operating bias.
      - tests/junction/run.sh in ``make unit`` prints the kit diodes' imbalance and fails unless the
        stand-in balances
-     - kit pw2dn 3.81 uA and ps2dn 15.3 uA that do not leave the other terminal; stand-in balanced to 0 A; pocket junctions of the rectifier are capacitors
+     - kit pw2dn 3.81 uA and ps2dn 15.3 uA that do not leave the other terminal; stand-in balanced to 0 A; pocket junctions of the rectifier are capacitors, in the extracted netlist too (layout/annotate.py adds them from the drawn pockets, and stops the build if Magic's extraction holds a junction device; it holds none)
    * - F3
      - Every harvest level was read at the end of a 500 ns staircase step while the output still
        rose, so the best code and every harvest figure followed the staircase's history.

@@ -92,13 +92,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -1200 0 0 {name=Cref model=cap_mim_m3_1 W
 C {lab_pin.sym} 1800 -1230 0 0 {name=l17 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1800 -1170 0 0 {name=l18 sig_type=std_logic lab=vss}
 T {10 x 10 um, about 0.2 pF, holds vref against the followers' gate kick} 1830 -1210 0 0 0.2 0.2 {}
-C {capa.sym} 2200 -1200 0 0 {name=Cwire_vref
-m=1
-value=3f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 2200 -1230 0 0 {name=l19 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 2200 -1170 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -300 0 0 {name=Ca0_0 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 -330 0 0 {name=l21 sig_type=std_logic lab=pa0}
 C {lab_pin.sym} 200 -270 0 0 {name=l22 sig_type=std_logic lab=rfp}
@@ -130,7 +123,7 @@ C {sky130_fd_pr/res_high_po.sym} 200 200 0 0 {name=Rpa0 W=0.35 L=450 model=res_h
 C {lab_pin.sym} 200 170 0 0 {name=l29 sig_type=std_logic lab=bias0}
 C {lab_pin.sym} 200 230 0 0 {name=l30 sig_type=std_logic lab=pa0}
 C {lab_pin.sym} 180 200 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {440 kohm a unit, width scaled with the bit} 230 190 0 0 0.2 0.2 {}
+T {440 kohm a unit, 0.35 um wide at every bit and shortened with the bit for less body capacitance at the same resistance} 230 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 500 200 0 0 {name=Rpb0 W=0.35 L=450 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 170 0 0 {name=l32 sig_type=std_logic lab=bias0}
 C {lab_pin.sym} 500 230 0 0 {name=l33 sig_type=std_logic lab=pb0}
@@ -269,49 +262,6 @@ C {lab_pin.sym} 1020 830 0 0 {name=l60 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 800 0 0 {name=l61 sig_type=std_logic lab=g0}
 C {lab_pin.sym} 1020 800 0 0 {name=l62 sig_type=std_logic lab=vss}
 T {pulls the bias to vss when the bit is on} 1060 780 0 0 0.2 0.2 {}
-C {capa.sym} 200 1000 0 0 {name=Cwire_pa0
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 200 970 0 0 {name=l63 sig_type=std_logic lab=pa0}
-C {lab_pin.sym} 200 1030 0 0 {name=l64 sig_type=std_logic lab=vss}
-C {capa.sym} 300 1000 0 0 {name=Cwire_pb0
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 300 970 0 0 {name=l65 sig_type=std_logic lab=pb0}
-C {lab_pin.sym} 300 1030 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {capa.sym} 400 1000 0 0 {name=Cwire_g0
-m=1
-value=3f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 400 970 0 0 {name=l67 sig_type=std_logic lab=g0}
-C {lab_pin.sym} 400 1030 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {capa.sym} 500 1000 0 0 {name=Cwire_bitb0
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 500 970 0 0 {name=l69 sig_type=std_logic lab=bitb0}
-C {lab_pin.sym} 500 1030 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {capa.sym} 600 1000 0 0 {name=Cwire_bias0
-m=1
-value=3f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 600 970 0 0 {name=l71 sig_type=std_logic lab=bias0}
-C {lab_pin.sym} 600 1030 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {capa.sym} 700 1000 0 0 {name=Cwire_top0
-m=1
-value=1f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 700 970 0 0 {name=l73 sig_type=std_logic lab=top0}
-C {lab_pin.sym} 700 1030 0 0 {name=l74 sig_type=std_logic lab=vss}
-T {wire estimates} 200 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -300 0 0 {name=Ca1_0 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -330 0 0 {name=l75 sig_type=std_logic lab=pa1}
 C {lab_pin.sym} 1600 -270 0 0 {name=l76 sig_type=std_logic lab=rfp}
@@ -343,12 +293,12 @@ C {lab_pin.sym} 1620 30 0 0 {name=l84 sig_type=std_logic lab=pb1}
 C {lab_pin.sym} 1580 0 0 0 {name=l85 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 1620 0 0 0 {name=l86 sig_type=std_logic lab=vss}
 T {24 um a unit in fingers of 12 um, 50 kohm across the legs at code 15 and ss_cold} 1660 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 200 0 0 {name=Rpa1 W=0.69 L=450 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 200 0 0 {name=Rpa1 W=0.35 L=212.58 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 170 0 0 {name=l87 sig_type=std_logic lab=bias1}
 C {lab_pin.sym} 1600 230 0 0 {name=l88 sig_type=std_logic lab=pa1}
 C {lab_pin.sym} 1580 200 0 0 {name=l89 sig_type=std_logic lab=vss}
-T {width for 2 units} 1630 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1900 200 0 0 {name=Rpb1 W=0.69 L=450 model=res_high_po spiceprefix=X mult=1}
+T {length for 2 units, narrow for less body capacitance at the same resistance} 1630 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1900 200 0 0 {name=Rpb1 W=0.35 L=212.58 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1900 170 0 0 {name=l90 sig_type=std_logic lab=bias1}
 C {lab_pin.sym} 1900 230 0 0 {name=l91 sig_type=std_logic lab=pb1}
 C {lab_pin.sym} 1880 200 0 0 {name=l92 sig_type=std_logic lab=vss}
@@ -486,49 +436,6 @@ C {lab_pin.sym} 2420 830 0 0 {name=l118 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2380 800 0 0 {name=l119 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 2420 800 0 0 {name=l120 sig_type=std_logic lab=vss}
 T {pulls the bias to vss when the bit is on} 2460 780 0 0 0.2 0.2 {}
-C {capa.sym} 1600 1000 0 0 {name=Cwire_pa1
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 1600 970 0 0 {name=l121 sig_type=std_logic lab=pa1}
-C {lab_pin.sym} 1600 1030 0 0 {name=l122 sig_type=std_logic lab=vss}
-C {capa.sym} 1700 1000 0 0 {name=Cwire_pb1
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 1700 970 0 0 {name=l123 sig_type=std_logic lab=pb1}
-C {lab_pin.sym} 1700 1030 0 0 {name=l124 sig_type=std_logic lab=vss}
-C {capa.sym} 1800 1000 0 0 {name=Cwire_g1
-m=1
-value=3f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 1800 970 0 0 {name=l125 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 1800 1030 0 0 {name=l126 sig_type=std_logic lab=vss}
-C {capa.sym} 1900 1000 0 0 {name=Cwire_bitb1
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 1900 970 0 0 {name=l127 sig_type=std_logic lab=bitb1}
-C {lab_pin.sym} 1900 1030 0 0 {name=l128 sig_type=std_logic lab=vss}
-C {capa.sym} 2000 1000 0 0 {name=Cwire_bias1
-m=1
-value=3f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 2000 970 0 0 {name=l129 sig_type=std_logic lab=bias1}
-C {lab_pin.sym} 2000 1030 0 0 {name=l130 sig_type=std_logic lab=vss}
-C {capa.sym} 2100 1000 0 0 {name=Cwire_top1
-m=1
-value=1f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 2100 970 0 0 {name=l131 sig_type=std_logic lab=top1}
-C {lab_pin.sym} 2100 1030 0 0 {name=l132 sig_type=std_logic lab=vss}
-T {wire estimates} 1600 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 -300 0 0 {name=Ca2_0 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3000 -330 0 0 {name=l133 sig_type=std_logic lab=pa2}
 C {lab_pin.sym} 3000 -270 0 0 {name=l134 sig_type=std_logic lab=rfp}
@@ -572,12 +479,12 @@ C {lab_pin.sym} 3020 30 0 0 {name=l150 sig_type=std_logic lab=pb2}
 C {lab_pin.sym} 2980 0 0 0 {name=l151 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 3020 0 0 0 {name=l152 sig_type=std_logic lab=vss}
 T {24 um a unit in fingers of 12 um, 50 kohm across the legs at code 15 and ss_cold} 3060 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3000 200 0 0 {name=Rpa2 W=1.41 L=450 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3000 200 0 0 {name=Rpa2 W=0.35 L=103.48 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 170 0 0 {name=l153 sig_type=std_logic lab=bias2}
 C {lab_pin.sym} 3000 230 0 0 {name=l154 sig_type=std_logic lab=pa2}
 C {lab_pin.sym} 2980 200 0 0 {name=l155 sig_type=std_logic lab=vss}
-T {width for 4 units} 3030 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3300 200 0 0 {name=Rpb2 W=1.41 L=450 model=res_high_po spiceprefix=X mult=1}
+T {length for 4 units, narrow for less body capacitance at the same resistance} 3030 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3300 200 0 0 {name=Rpb2 W=0.35 L=103.48 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3300 170 0 0 {name=l156 sig_type=std_logic lab=bias2}
 C {lab_pin.sym} 3300 230 0 0 {name=l157 sig_type=std_logic lab=pb2}
 C {lab_pin.sym} 3280 200 0 0 {name=l158 sig_type=std_logic lab=vss}
@@ -715,49 +622,6 @@ C {lab_pin.sym} 3820 830 0 0 {name=l184 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3780 800 0 0 {name=l185 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 3820 800 0 0 {name=l186 sig_type=std_logic lab=vss}
 T {pulls the bias to vss when the bit is on} 3860 780 0 0 0.2 0.2 {}
-C {capa.sym} 3000 1000 0 0 {name=Cwire_pa2
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 3000 970 0 0 {name=l187 sig_type=std_logic lab=pa2}
-C {lab_pin.sym} 3000 1030 0 0 {name=l188 sig_type=std_logic lab=vss}
-C {capa.sym} 3100 1000 0 0 {name=Cwire_pb2
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 3100 970 0 0 {name=l189 sig_type=std_logic lab=pb2}
-C {lab_pin.sym} 3100 1030 0 0 {name=l190 sig_type=std_logic lab=vss}
-C {capa.sym} 3200 1000 0 0 {name=Cwire_g2
-m=1
-value=3f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 3200 970 0 0 {name=l191 sig_type=std_logic lab=g2}
-C {lab_pin.sym} 3200 1030 0 0 {name=l192 sig_type=std_logic lab=vss}
-C {capa.sym} 3300 1000 0 0 {name=Cwire_bitb2
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 3300 970 0 0 {name=l193 sig_type=std_logic lab=bitb2}
-C {lab_pin.sym} 3300 1030 0 0 {name=l194 sig_type=std_logic lab=vss}
-C {capa.sym} 3400 1000 0 0 {name=Cwire_bias2
-m=1
-value=3f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 3400 970 0 0 {name=l195 sig_type=std_logic lab=bias2}
-C {lab_pin.sym} 3400 1030 0 0 {name=l196 sig_type=std_logic lab=vss}
-C {capa.sym} 3500 1000 0 0 {name=Cwire_top2
-m=1
-value=1f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 3500 970 0 0 {name=l197 sig_type=std_logic lab=top2}
-C {lab_pin.sym} 3500 1030 0 0 {name=l198 sig_type=std_logic lab=vss}
-T {wire estimates} 3000 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 -300 0 0 {name=Ca3_0 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4400 -330 0 0 {name=l199 sig_type=std_logic lab=pa3}
 C {lab_pin.sym} 4400 -270 0 0 {name=l200 sig_type=std_logic lab=rfp}
@@ -825,12 +689,12 @@ C {lab_pin.sym} 4420 30 0 0 {name=l232 sig_type=std_logic lab=pb3}
 C {lab_pin.sym} 4380 0 0 0 {name=l233 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 4420 0 0 0 {name=l234 sig_type=std_logic lab=vss}
 T {24 um a unit in fingers of 12 um, 50 kohm across the legs at code 15 and ss_cold} 4460 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4400 200 0 0 {name=Rpa3 W=2.85 L=450 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4400 200 0 0 {name=Rpa3 W=0.35 L=50.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4400 170 0 0 {name=l235 sig_type=std_logic lab=bias3}
 C {lab_pin.sym} 4400 230 0 0 {name=l236 sig_type=std_logic lab=pa3}
 C {lab_pin.sym} 4380 200 0 0 {name=l237 sig_type=std_logic lab=vss}
-T {width for 8 units} 4430 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4700 200 0 0 {name=Rpb3 W=2.85 L=450 model=res_high_po spiceprefix=X mult=1}
+T {length for 8 units, narrow for less body capacitance at the same resistance} 4430 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4700 200 0 0 {name=Rpb3 W=0.35 L=50.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4700 170 0 0 {name=l238 sig_type=std_logic lab=bias3}
 C {lab_pin.sym} 4700 230 0 0 {name=l239 sig_type=std_logic lab=pb3}
 C {lab_pin.sym} 4680 200 0 0 {name=l240 sig_type=std_logic lab=vss}
@@ -968,68 +832,3 @@ C {lab_pin.sym} 5220 830 0 0 {name=l266 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5180 800 0 0 {name=l267 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 5220 800 0 0 {name=l268 sig_type=std_logic lab=vss}
 T {pulls the bias to vss when the bit is on} 5260 780 0 0 0.2 0.2 {}
-C {capa.sym} 4400 1000 0 0 {name=Cwire_pa3
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 4400 970 0 0 {name=l269 sig_type=std_logic lab=pa3}
-C {lab_pin.sym} 4400 1030 0 0 {name=l270 sig_type=std_logic lab=vss}
-C {capa.sym} 4500 1000 0 0 {name=Cwire_pb3
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 4500 970 0 0 {name=l271 sig_type=std_logic lab=pb3}
-C {lab_pin.sym} 4500 1030 0 0 {name=l272 sig_type=std_logic lab=vss}
-C {capa.sym} 4600 1000 0 0 {name=Cwire_g3
-m=1
-value=3f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 4600 970 0 0 {name=l273 sig_type=std_logic lab=g3}
-C {lab_pin.sym} 4600 1030 0 0 {name=l274 sig_type=std_logic lab=vss}
-C {capa.sym} 4700 1000 0 0 {name=Cwire_bitb3
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 4700 970 0 0 {name=l275 sig_type=std_logic lab=bitb3}
-C {lab_pin.sym} 4700 1030 0 0 {name=l276 sig_type=std_logic lab=vss}
-C {capa.sym} 4800 1000 0 0 {name=Cwire_bias3
-m=1
-value=3f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 4800 970 0 0 {name=l277 sig_type=std_logic lab=bias3}
-C {lab_pin.sym} 4800 1030 0 0 {name=l278 sig_type=std_logic lab=vss}
-C {capa.sym} 4900 1000 0 0 {name=Cwire_top3
-m=1
-value=1f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 4900 970 0 0 {name=l279 sig_type=std_logic lab=top3}
-C {lab_pin.sym} 4900 1030 0 0 {name=l280 sig_type=std_logic lab=vss}
-T {wire estimates} 4400 1060 0 0 0.2 0.2 {}
-C {capa.sym} 200 -700 0 0 {name=Cwire_rfp
-m=1
-value=10f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 200 -730 0 0 {name=l281 sig_type=std_logic lab=rfp}
-C {lab_pin.sym} 200 -670 0 0 {name=l282 sig_type=std_logic lab=vss}
-C {capa.sym} 400 -700 0 0 {name=Cwire_rfn
-m=1
-value=10f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 400 -730 0 0 {name=l283 sig_type=std_logic lab=rfn}
-C {lab_pin.sym} 400 -670 0 0 {name=l284 sig_type=std_logic lab=vss}
-C {capa.sym} 600 -700 0 0 {name=Cwire_vstore
-m=1
-value=10f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 600 -730 0 0 {name=l285 sig_type=std_logic lab=vstore}
-C {lab_pin.sym} 600 -670 0 0 {name=l286 sig_type=std_logic lab=vss}
-T {wire estimates} 200 -640 0 0 0.2 0.2 {}

@@ -131,39 +131,6 @@ C {lab_pin.sym} 2600 170 0 0 {name=l38 sig_type=std_logic lab=gp12}
 C {lab_pin.sym} 2600 230 0 0 {name=l39 sig_type=std_logic lab=vneg}
 C {lab_pin.sym} 2580 200 0 0 {name=l40 sig_type=std_logic lab=vss}
 T {as R13} 2660 180 0 0 0.2 0.2 {}
-C {capa.sym} 3000 200 0 0 {name=Cpw11
-m=1
-value=8f
-footprint=1206
-device="pw2dn at 2.3 V"}
-C {lab_pin.sym} 3000 170 0 0 {name=l41 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 3000 230 0 0 {name=l42 sig_type=std_logic lab=vstore}
-T {pw2dn of M11, 18 um2, 18 um, at 2.3 V} 3060 180 0 0 0.2 0.2 {}
-C {capa.sym} 200 400 0 0 {name=Cpw12
-m=1
-value=8f
-footprint=1206
-device="pw2dn at 2.3 V"}
-C {lab_pin.sym} 200 370 0 0 {name=l43 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 200 430 0 0 {name=l44 sig_type=std_logic lab=vstore}
-T {pw2dn of M12, 18 um2, 18 um, at 2.3 V} 260 380 0 0 0.2 0.2 {}
-C {capa.sym} 600 400 0 0 {name=Cwire_a1
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 600 370 0 0 {name=l45 sig_type=std_logic lab=a1}
-C {lab_pin.sym} 600 430 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {wire estimate} 660 380 0 0 0.2 0.2 {}
-C {capa.sym} 1000 400 0 0 {name=Cwire_b1
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 1000 370 0 0 {name=l47 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 1000 430 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {wire estimate} 1060 380 0 0 0.2 0.2 {}
-T {stage 2, charge from vneg up to n1} 1400 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 400 0 0 {name=C21 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 370 0 0 {name=l49 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 1800 430 0 0 {name=l50 sig_type=std_logic lab=rfp}
@@ -284,39 +251,6 @@ C {lab_pin.sym} 600 770 0 0 {name=l86 sig_type=std_logic lab=gp22}
 C {lab_pin.sym} 600 830 0 0 {name=l87 sig_type=std_logic lab=vneg}
 C {lab_pin.sym} 580 800 0 0 {name=l88 sig_type=std_logic lab=vss}
 T {as R13} 660 780 0 0 0.2 0.2 {}
-C {capa.sym} 1000 800 0 0 {name=Cpw21
-m=1
-value=8f
-footprint=1206
-device="pw2dn at 2.3 V"}
-C {lab_pin.sym} 1000 770 0 0 {name=l89 sig_type=std_logic lab=vneg}
-C {lab_pin.sym} 1000 830 0 0 {name=l90 sig_type=std_logic lab=vstore}
-T {pw2dn of M21, 18 um2, 18 um, at 2.3 V} 1060 780 0 0 0.2 0.2 {}
-C {capa.sym} 1400 800 0 0 {name=Cpw22
-m=1
-value=8f
-footprint=1206
-device="pw2dn at 2.3 V"}
-C {lab_pin.sym} 1400 770 0 0 {name=l91 sig_type=std_logic lab=vneg}
-C {lab_pin.sym} 1400 830 0 0 {name=l92 sig_type=std_logic lab=vstore}
-T {pw2dn of M22, 18 um2, 18 um, at 2.3 V} 1460 780 0 0 0.2 0.2 {}
-C {capa.sym} 1800 800 0 0 {name=Cwire_a2
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 1800 770 0 0 {name=l93 sig_type=std_logic lab=a2}
-C {lab_pin.sym} 1800 830 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {wire estimate} 1860 780 0 0 0.2 0.2 {}
-C {capa.sym} 2200 800 0 0 {name=Cwire_b2
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 2200 770 0 0 {name=l95 sig_type=std_logic lab=b2}
-C {lab_pin.sym} 2200 830 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {wire estimate} 2260 780 0 0 0.2 0.2 {}
-T {storage and gate level} 2600 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 800 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3000 770 0 0 {name=l97 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 3000 830 0 0 {name=l98 sig_type=std_logic lab=vss}
@@ -363,35 +297,5 @@ C {lab_pin.sym} 980 1000 0 0 {name=l106 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 1020 1030 0 0 {name=l107 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 1000 0 0 {name=l108 sig_type=std_logic lab=vss}
 T {wide, so the rail gate level sits just below threshold at the reference current} 1060 980 0 0 0.2 0.2 {}
-C {capa.sym} 1400 1000 0 0 {name=Cps1
-m=1
-value=82f
-footprint=1206
-device="ps2dn at 1.8 V"}
-C {lab_pin.sym} 1400 970 0 0 {name=l109 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1400 1030 0 0 {name=l110 sig_type=std_logic lab=vstore}
-T {ps2dn of the four pockets, 4 x 54 um2, 4 x 30 um, at 1.8 V} 1460 980 0 0 0.2 0.2 {}
-C {capa.sym} 1800 1000 0 0 {name=Cwire_n1
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 1800 970 0 0 {name=l111 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1800 1030 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {wire estimate} 1860 980 0 0 0.2 0.2 {}
-C {capa.sym} 2200 1000 0 0 {name=Cwire_vneg
-m=1
-value=3f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 2200 970 0 0 {name=l113 sig_type=std_logic lab=vneg}
-C {lab_pin.sym} 2200 1030 0 0 {name=l114 sig_type=std_logic lab=vss}
-T {wire estimate} 2260 980 0 0 0.2 0.2 {}
-C {capa.sym} 2600 1000 0 0 {name=Cwire_nr
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 2600 970 0 0 {name=l115 sig_type=std_logic lab=nr}
-C {lab_pin.sym} 2600 1030 0 0 {name=l116 sig_type=std_logic lab=vss}
-T {wire estimate} 2660 980 0 0 0.2 0.2 {}
+T {stage 2, charge from vneg up to n1} 1400 400 0 0 0.2 0.2 {}
+T {storage and gate level} 2600 800 0 0 0.2 0.2 {}

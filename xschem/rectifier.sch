@@ -105,30 +105,6 @@ C {lab_pin.sym} 2980 0 0 0 {name=l43 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 3020 30 0 0 {name=l44 sig_type=std_logic lab=vneg}
 C {lab_pin.sym} 3020 0 0 0 {name=l45 sig_type=std_logic lab=vneg}
 T {own pocket, gate on the rail replica level, long so it passes little of the reference current until the rail falls} 3060 -20 0 0 0.2 0.2 {}
-C {capa.sym} 200 200 0 0 {name=Cpw1
-m=1
-value=28f
-footprint=1206
-device="pw2dn at 1.8 V"}
-C {lab_pin.sym} 200 170 0 0 {name=l46 sig_type=std_logic lab=ven}
-C {lab_pin.sym} 200 230 0 0 {name=l47 sig_type=std_logic lab=vstore}
-T {pw2dn of M2, 66 um2, 50 um, at 1.8 V} 260 180 0 0 0.2 0.2 {}
-C {capa.sym} 600 200 0 0 {name=Cpw2
-m=1
-value=5f
-footprint=1206
-device="pw2dn at 2.3 V"}
-C {lab_pin.sym} 600 170 0 0 {name=l48 sig_type=std_logic lab=vneg}
-C {lab_pin.sym} 600 230 0 0 {name=l49 sig_type=std_logic lab=vstore}
-T {pw2dn of M3, 10 um2, 13 um, at 2.3 V} 660 180 0 0 0.2 0.2 {}
-C {capa.sym} 1000 200 0 0 {name=Cps1
-m=1
-value=59f
-footprint=1206
-device="ps2dn at 1.8 V"}
-C {lab_pin.sym} 1000 170 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1000 230 0 0 {name=l51 sig_type=std_logic lab=vstore}
-T {ps2dn of M2 and M3, 183 um2, 85 um, at 1.8 V} 1060 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 200 0 0 {name=C1 model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 170 0 0 {name=l52 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 1400 230 0 0 {name=l53 sig_type=std_logic lab=vss}
@@ -137,71 +113,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 200 0 0 {name=C2 model=cap_mim_m3_1 W=15.
 C {lab_pin.sym} 1800 170 0 0 {name=l54 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1800 230 0 0 {name=l55 sig_type=std_logic lab=vss}
 T {as C1} 1860 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 200 0 0 {name=C3 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 200 0 0 {name=C3 model=cap_mim_m3_1 W=15.75 L=15.75 MF=4 spiceprefix=X}
 C {lab_pin.sym} 2200 170 0 0 {name=l56 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 2200 230 0 0 {name=l57 sig_type=std_logic lab=vss}
-T {2 pF output capacitor} 2260 180 0 0 0.2 0.2 {}
-C {capa.sym} 2600 200 0 0 {name=Cwire_rfp
-m=1
-value=10f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 2600 170 0 0 {name=l58 sig_type=std_logic lab=rfp}
-C {lab_pin.sym} 2600 230 0 0 {name=l59 sig_type=std_logic lab=vss}
-T {wire estimate} 2660 180 0 0 0.2 0.2 {}
-C {capa.sym} 3000 200 0 0 {name=Cwire_rfn
-m=1
-value=10f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 3000 170 0 0 {name=l60 sig_type=std_logic lab=rfn}
-C {lab_pin.sym} 3000 230 0 0 {name=l61 sig_type=std_logic lab=vss}
-T {wire estimate} 3060 180 0 0 0.2 0.2 {}
-C {capa.sym} 200 400 0 0 {name=Cwire_s1
-m=1
-value=3f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 200 370 0 0 {name=l62 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 200 430 0 0 {name=l63 sig_type=std_logic lab=vss}
-T {wire estimate} 260 380 0 0 0.2 0.2 {}
-C {capa.sym} 600 400 0 0 {name=Cwire_s2
-m=1
-value=3f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 600 370 0 0 {name=l64 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 600 430 0 0 {name=l65 sig_type=std_logic lab=vss}
-T {wire estimate} 660 380 0 0 0.2 0.2 {}
-C {capa.sym} 1000 400 0 0 {name=Cwire_vout
-m=1
-value=5f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 1000 370 0 0 {name=l66 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 1000 430 0 0 {name=l67 sig_type=std_logic lab=vss}
-T {wire estimate} 1060 380 0 0 0.2 0.2 {}
-C {capa.sym} 1400 400 0 0 {name=Cwire_vbias
-m=1
-value=3f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 1400 370 0 0 {name=l68 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 1400 430 0 0 {name=l69 sig_type=std_logic lab=vss}
-T {wire estimate} 1460 380 0 0 0.2 0.2 {}
-C {capa.sym} 1800 400 0 0 {name=Cwire_vneg
-m=1
-value=3f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 1800 370 0 0 {name=l70 sig_type=std_logic lab=vneg}
-C {lab_pin.sym} 1800 430 0 0 {name=l71 sig_type=std_logic lab=vss}
-T {wire estimate} 1860 380 0 0 0.2 0.2 {}
-C {capa.sym} 2200 400 0 0 {name=Cwire_ven
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 2200 370 0 0 {name=l72 sig_type=std_logic lab=ven}
-C {lab_pin.sym} 2200 430 0 0 {name=l73 sig_type=std_logic lab=vss}
-T {wire estimate} 2260 380 0 0 0.2 0.2 {}
+T {2 pF output capacitor, four equal units so each fits the generator} 2260 180 0 0 0.2 0.2 {}

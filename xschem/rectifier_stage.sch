@@ -203,99 +203,3 @@ C {lab_pin.sym} 1800 430 0 0 {name=l57 sig_type=std_logic lab=vneg}
 C {lab_pin.sym} 1780 400 0 0 {name=l58 sig_type=std_logic lab=vss}
 T {as R5} 1860 380 0 0 0.2 0.2 {}
 T {pocket junctions as their capacitance, biased as the middle stage at vout = 0.5 V} 2200 400 0 0 0.2 0.2 {}
-C {capa.sym} 2600 400 0 0 {name=Cpw1
-m=1
-value=17f
-footprint=1206
-device="pw2dn at 0.33 V"}
-C {lab_pin.sym} 2600 370 0 0 {name=l59 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 2600 430 0 0 {name=l60 sig_type=std_logic lab=vdn}
-T {pw2dn of M1 and M6, 30 um2, 23 um, at 0.33 V} 2660 380 0 0 0.2 0.2 {}
-C {capa.sym} 3000 400 0 0 {name=Cpw2
-m=1
-value=16f
-footprint=1206
-device="pw2dn at 0.33 V"}
-C {lab_pin.sym} 3000 370 0 0 {name=l61 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 3000 430 0 0 {name=l62 sig_type=std_logic lab=vdn}
-T {pw2dn of M2, 28 um2, 22 um, at 0.33 V} 3060 380 0 0 0.2 0.2 {}
-C {capa.sym} 200 600 0 0 {name=Cps1
-m=1
-value=31f
-footprint=1206
-device="ps2dn at 0.5 V"}
-C {lab_pin.sym} 200 570 0 0 {name=l63 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 200 630 0 0 {name=l64 sig_type=std_logic lab=vdn}
-T {ps2dn of M1, 80 um2, 36 um, at 0.5 V} 260 580 0 0 0.2 0.2 {}
-C {capa.sym} 600 600 0 0 {name=Cps2
-m=1
-value=29f
-footprint=1206
-device="ps2dn at 0.5 V"}
-C {lab_pin.sym} 600 570 0 0 {name=l65 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 600 630 0 0 {name=l66 sig_type=std_logic lab=vdn}
-T {ps2dn of M2, 70 um2, 34 um, at 0.5 V} 660 580 0 0 0.2 0.2 {}
-C {capa.sym} 1000 600 0 0 {name=Cwire_a
-m=1
-value=3f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 1000 570 0 0 {name=l67 sig_type=std_logic lab=a}
-C {lab_pin.sym} 1000 630 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {wire estimate} 1060 580 0 0 0.2 0.2 {}
-C {capa.sym} 1400 600 0 0 {name=Cwire_b
-m=1
-value=3f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 1400 570 0 0 {name=l69 sig_type=std_logic lab=b}
-C {lab_pin.sym} 1400 630 0 0 {name=l70 sig_type=std_logic lab=vss}
-T {wire estimate} 1460 580 0 0 0.2 0.2 {}
-C {capa.sym} 1800 600 0 0 {name=Cwire_gn1
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 1800 570 0 0 {name=l71 sig_type=std_logic lab=gn1}
-C {lab_pin.sym} 1800 630 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {wire estimate} 1860 580 0 0 0.2 0.2 {}
-C {capa.sym} 2200 600 0 0 {name=Cwire_gn2
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 2200 570 0 0 {name=l73 sig_type=std_logic lab=gn2}
-C {lab_pin.sym} 2200 630 0 0 {name=l74 sig_type=std_logic lab=vss}
-T {wire estimate} 2260 580 0 0 0.2 0.2 {}
-C {capa.sym} 2600 600 0 0 {name=Cwire_gp1
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 2600 570 0 0 {name=l75 sig_type=std_logic lab=gp1}
-C {lab_pin.sym} 2600 630 0 0 {name=l76 sig_type=std_logic lab=vss}
-T {wire estimate} 2660 580 0 0 0.2 0.2 {}
-C {capa.sym} 3000 600 0 0 {name=Cwire_gp2
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 3000 570 0 0 {name=l77 sig_type=std_logic lab=gp2}
-C {lab_pin.sym} 3000 630 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {wire estimate} 3060 580 0 0 0.2 0.2 {}
-C {capa.sym} 200 800 0 0 {name=Cwire_nb
-m=1
-value=1f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 200 770 0 0 {name=l79 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 200 830 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {wire estimate} 260 780 0 0 0.2 0.2 {}
-C {capa.sym} 600 800 0 0 {name=Cwire_pb
-m=1
-value=1f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 600 770 0 0 {name=l81 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 600 830 0 0 {name=l82 sig_type=std_logic lab=vss}
-T {wire estimate} 660 780 0 0 0.2 0.2 {}

@@ -14,6 +14,10 @@ Coorec is an 800 MHz RF energy-harvesting rectifier IP for battery-free sensor t
                                                  |    +--- sample_best, sample_now, fire -+
 ```
 
+The rectifier and cap_bank are drawn in Magic (layout/) and every bench simulates their extracted netlists, with the RF route resistance and the pocket junctions added (doc/extraction.rst). The sample-and-hold, the comparator and the logic are schematic.
+
+![rectifier layout](doc/layout_rectifier.png) ![cap bank layout](doc/layout_cap_bank.png)
+
 ## Results
 
 The table is signoff's table of the clean-clone run of `.ci/run` on 2026-12-25 (commit 36d6671), with an empty HOME and nothing else on the machine. The whole run took 31 minutes: the spec check 28.2 minutes and the fault body_to_ground 3.0 minutes. The clean-clone run of the earlier commit 37b8aa9 gave the same table and the same figures at every corner in 29 minutes. It ended SIGNOFF OPEN: every failing item stands in signoff/pending, the fault body_to_ground is a listed miss, and the later commits change only documents and the reasons written in signoff/pending, not its keys. Every figure is from the schematic at a 50 ps maximum step (the rail at 25 ps). From one state 50 ps reads the output 1.3% high at tt and 2.1% high at ff_hot against 12.5 ps, which leaves pce_m5 at ff_hot (15.50%) with no margin for the step's error (time_step in signoff/pending and the whole-circuit design notes). Nothing is drawn or extracted yet, and the model, logic bench and flow are not built. signoff marks a row "not measured" when any corner gave no figure; at ss_cold the harvest and search settling of code 7 stopped after ten rounds, which takes the ss_cold rows with it.
@@ -68,6 +72,8 @@ Figures at each corner in that run (harvest, search, rail and leakage benches, r
 ## Use
 
     make sim            # search bench at typical: the whole circuit on transistors, printing its figures
+    make extracted      # layouts of rectifier and cap_bank from layout/*.tcl, extracted and annotated into build/pex/
+    make pictures       # the layout pictures in doc/ from the GDS (needs KLayout's Python module, PYTHON_EXE)
     make test           # builds every netlist, runs the unit tests and `signoff run` on each configuration, prints signoff/pending
     make far-start      # search from three codes below and above the best at every corner (outside CI; FAR_CORNERS=tt for one)
     make offset-search  # search at tt with the comparator offset at plus and minus 3 sigma (outside CI)
@@ -76,17 +82,18 @@ Figures at each corner in that run (harvest, search, rail and leakage benches, r
 
 `make test` is what CI runs (`.ci/run`, which installs its packages first).
 
-The project needs `signoff`, the sign-off command installed on the build machines, together with ngspice, xschem, Yosys and Icarus Verilog and the SKY130 PDK under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item stands in signoff/pending with its reason.
+The project needs `signoff`, the sign-off command installed on the build machines, together with ngspice, xschem, Magic, Yosys and Icarus Verilog and the SKY130 PDK under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item stands in signoff/pending with its reason.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics: rectifier (with rectifier_stage and negative_rail), cap_bank, sample_hold, comparator |
+| layout/ | Magic Tcl of the rectifier and the cap bank, the script that adds route resistance and pocket junctions to their extraction, the route resistance script, and their tests |
 | rtl/ | search_logic.sv and its Yosys script |
 | spice/ | coorec.spice, the level that joins the blocks |
 | benches/ | ngspice decks, bench scripts and their tests |
-| tools/ | the generator of the logic's transistor netlist, and cpu_times.py, which reads the wall and processor time of each run of a signoff run for the CPU page |
-| signoff/ | the sign-off configuration, the copy of the locked rows, the pending list |
+| tools/ | the generator of the logic's transistor netlist, cpu_times.py, which reads the wall and processor time of each run of a signoff run for the CPU page, and layout_png.py, which draws the layout pictures |
+| signoff/ | the sign-off configurations (coorec.toml for the whole IP, rectifier.toml and cap_bank.toml for the drawn blocks), the copy of the locked rows, the pending list |
 | doc/ | datasheet notes, design review, design notes, CPU times |
-| tests/ | the logic's Icarus self-check, the pocket junction balance deck (junction/), test inputs (cases/) and planted faults (faults/) |
+| tests/ | the logic's Icarus self-check, the pocket junction balance deck (junction/), test inputs (cases/) and planted faults (faults/: body_to_ground, layout_via) |
