@@ -61,6 +61,20 @@ rectifier keeps the pocket junctions as capacitors.
    * - rectifier and bank alone, the same deck without the samplers and comparator
      - the same copy
      - 13 ms
+   * - rectifier and bank alone, schematic (the harvest bench's approach runs, 480 RF cycles)
+     - mean of the 40 such runs at tt, -15 dBm, in the clean-clone run of 36d6671
+     - 14 ms
+   * - rectifier and bank alone, extracted with route resistance and pocket junctions (the same
+       runs)
+     - mean of such runs of ``signoff sim signoff/coorec.toml harvest --corner tt --at
+       prf_dbm=-15 --at rload=100000`` on 2026-12-25, other runs on the machine
+     - 22 ms
+
+The staircase run of the harvest bench at tt (16 codes, rectifier and bank alone) took 89 CPU
+seconds on the schematic. On the extracted netlists it took 208 seconds as first extracted, 176
+seconds with parallel capacitors joined, and 134 seconds with the bank's switch fingers joined as
+well (scratch copies of one staircase deck, run one after another). With the extracted rectifier
+and the schematic bank it took 114 seconds.
 
 The logic is most of the whole-circuit cost. It holds 640 of the netlist's transistors (89 cells,
 8 flip-flops), against about 150 devices in the analog blocks, and its cost per Newton iteration
@@ -71,14 +85,15 @@ leakage deck it took 37 of 92 CPU seconds for 8 us with no RF.
 Benches
 -------
 
-The times below are from the clean-clone run of ``.ci/run`` of commit 36d6671 on 2026-12-25,
-with an empty HOME and no other runs on the machine, read by ``python3 tools/cpu_times.py
-build/signoff/coorec`` in the clone. Wall minutes run from the first to the last file of each run
-folder. Processor minutes are the sums of cpu_seconds.txt, in which the command benches (harvest,
-search, leakage) record each ngspice run's processor time; the deck benches that signoff runs
-itself (rail, decide, offset, bank) record none, and their one ngspice run's wall time stands in
-for it, an upper bound, since signoff ran up to eight benches at once and each of the harvest
-and search benches runs up to six settling runs side by side.
+The times below are from the clean-clone run of ``.ci/run`` of commit 01f7663 on 2026-12-25,
+with the rectifier and the cap bank extracted, an empty HOME and no other runs on the machine,
+read by ``python3 tools/cpu_times.py build/signoff/coorec`` in the clone. Wall minutes run from
+the first to the last file of each run folder. Processor minutes are the sums of
+cpu_seconds.txt, in which the command benches (harvest, search, leakage) record each ngspice
+run's processor time; the deck benches that signoff runs itself (rail, decide, offset, bank)
+record none, and their one ngspice run's wall time stands in for it, an upper bound, since
+signoff ran up to eight benches at once and each of the harvest and search benches runs up to
+six settling runs side by side.
 
 .. list-table:: Wall minutes (processor minutes)
    :header-rows: 1
@@ -88,35 +103,35 @@ and search benches runs up to six settling runs side by side.
      - ss_cold
      - ff_hot
    * - harvest, -15 dBm
-     - 13.2 (18.3)
-     - 6.6 (8.5), failed after 10 settling rounds
-     - 8.6 (8.9)
+     - 15.6 (21.8), failed after 10 settling rounds
+     - 12.6 (15.3), failed after 10 settling rounds
+     - 16.5 (16.4)
    * - harvest, -5 dBm
-     - 5.1 (5.3)
-     - 5.0 (5.3)
-     - 4.2 (5.1)
+     - 9.2 (9.6)
+     - 11.6 (12.2)
+     - 8.9 (9.3)
    * - harvest, -20 dBm
-     - 2.8 (1.3), no code started
-     - 2.4 (1.3), no code started
-     - 5.9 (9.2)
+     - 3.9 (2.2), no code started
+     - 5.0 (2.5), no code started
+     - 14.8 (29.5)
    * - search (settling, then the whole circuit)
-     - 28.2 (24.9)
-     - 6.6 (8.5), failed in the settling
-     - 25.4 (19.4)
+     - 12.5 (13.4), failed in the settling
+     - 12.4 (15.4), failed in the settling
+     - 43.2 (31.3)
    * - rail (25 ps)
-     - 4.1
-     - 4.1
-     - 4.1
+     - 7.0
+     - 6.5
+     - 7.1
    * - decide
-     - 2.5
      - 3.0
-     - 2.2
+     - 3.4
+     - 2.6
    * - leakage
-     - 3.9 (3.7)
-     - 4.1 (4.1)
-     - 3.4 (3.5)
+     - 5.9 (5.6)
+     - 7.8 (7.8)
+     - 7.7 (7.8)
    * - offset, 30 samples
-     - 17.0 in all, 0.4 to 0.9 a sample
+     - 0.6 to 1.6 a sample
      -
      -
    * - bank
@@ -124,18 +139,20 @@ and search benches runs up to six settling runs side by side.
      - under 0.1
      - under 0.1
 
-The whole run took 31 minutes from the clone to its last line (07:02 to 07:33): the build and
-unit tests under a minute, the spec check 28.2 minutes (1692 s as signoff reports it), and the
-fault body_to_ground, which reruns pce_m5 with three harvest runs at -5 dBm, 3.0 minutes (177 s;
-2.9 minutes of wall time and 5.3 to 5.5 processor minutes a run). The recorded ngspice processor
-time is 127.1 minutes in the spec check and 16.3 minutes in the fault run; with the deck benches'
-wall times (37 minutes) the simulation CPU of the whole run is at most about 180 minutes, which a
-machine with two cores would take at least about 90 minutes to run. The clean-clone run of the
-earlier commit 37b8aa9, with the same figures, took 29 minutes (spec check 25.9 minutes).
+The whole run took 44.0 minutes (2641 s): the spec check of signoff/coorec.toml 43.3 minutes
+(2596 s), and the build, the layouts, their extraction, the unit tests and the runs of
+signoff/rectifier.toml and signoff/cap_bank.toml 45 s together. The fault
+body_to_ground took 3 s, because pce_m5 already fails without it. The recorded ngspice processor
+time is 200.0 minutes in the spec check.
 
-The long pole is the search at tt and ff_hot: about 5 minutes of settling on the rectifier and
+The schematic run of commit 36d6671, before the layout, took 31 minutes, with the search at tt
+as its long pole (28.2 minutes). On the extracted netlists the searches at tt and ss_cold stop
+in their settling, and the search at ff_hot, the only one that reaches the whole circuit, takes
+43.2 minutes of wall time and sets the length of the run.
+
+On the schematic the long pole was the search at tt and ff_hot: about 5 minutes of settling on the rectifier and
 bank alone and then the whole circuit over 4.65 us, of which the logic's 640 transistors take
-most (see the cost per RF cycle). The harvest benches take 2.4 to 13.2 minutes now that the
+most (see the cost per RF cycle). The harvest benches took 2.4 to 13.2 minutes once the
 staircase and the first settling rounds run without the idle samplers and comparator and the
 start-up run stops once it has passed its level (whole-circuit design notes, settling runs on
 the rectifier and bank alone). The clean-clone run of 4dc5488, before these changes, took about

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the
 plan, and it was fixed where they showed a failing case. A second review of the plan added four
-cases. The table keeps each case, the fix and the run that covers it. Results are those of the clean-clone CI run recorded in the README unless a row says otherwise.
+cases. The table keeps each case, the fix and the run that covers it. Results are those of the clean-clone run of commit 36d6671, on the schematic before the layout, unless a row names another run; the README's table is from the later run of 01f7663 on the extracted rectifier and bank.
 
 First review
 ------------
@@ -134,8 +134,9 @@ Second review
        puts the route resistance into the extracted netlists that every bench simulates.
      - layout/route_resistance.py and layout/annotate.py with their tests in ``make unit``;
        every extracted bench (doc/extraction.rst)
-     - route resistance in every extracted bench; it takes bank_loss from 66.2 to 38.0 kohm at tt
-       (upper bound where units share a path), listed with vout_m15 and pce_m5
+     - route resistance in every extracted bench; with it bank_loss reads 38.0, 28.5 and 47.6 kohm
+       at tt, ss_cold and ff_hot in the clean-clone run of 01f7663 (66.2, 51.0 and 75.3 kohm
+       without it, from a copy), listed with vout_m15 and pce_m5
    * - 4
      - Search power averaged over locked clocks passes a circuit that draws too much while it
        searches.

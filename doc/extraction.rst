@@ -3,7 +3,9 @@ Extracted netlists
 
 The rectifier and the cap bank are drawn (rectifier layout, cap bank layout), and every bench in
 signoff/coorec.toml, signoff/rectifier.toml and signoff/cap_bank.toml simulates their extracted
-netlists. The sample-and-hold, the comparator and the logic stay schematic.
+netlists. The sample-and-hold, the comparator and the logic stay schematic. The figures of the
+extracted circuit at every corner are those of the clean-clone run of commit 01f7663 in the
+README.
 
 ``make extracted`` builds each netlist in two steps:
 
@@ -99,7 +101,7 @@ Wiring capacitance on the gate and plate nets
    0.533 V (schematic) to 0.388 V. With every route resistance set to 1 mohm in a copy it read
    0.384 V, so the loss was capacitance. The legs were redrawn with each device beside its
    capacitors (rectifier layout notes), which took x1_gp1 from 18.1 to 6.2 fF and x1_a from
-   20.5 to 14.9 fF.
+   20.5 to 15.3 fF.
 
 Single-cut via stacks on the plate nets
    The redrawn legs joined each drain to its coupling capacitor through one cut a level, 11.9 ohm

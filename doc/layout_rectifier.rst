@@ -149,8 +149,8 @@ A gate cap's bottom plate strip lies under the inner spine. A 1.4 um metal4 stra
 strip past the cap's end to four via4 cuts, whose metal5 pad joins the spine. The coupling cap's
 strap runs 2.6 um outwards to its via4 cuts, and a 3.42 um metal5 bar goes on to the outer
 spine. On the top plate side, a 0.6 um metal4 stub leaves each gate cap towards the device and
-ends on a single-cut via stack on the gate pad. The coupling cap has one such stub to a via
-stack beside each drain, joined to the drain by a metal1 pad. Gate and plate nets never run
+ends on a single-cut via stack on the gate pad. The coupling cap has one such stub to a 0.8 um
+via stack (four cuts a level) beside each drain, joined to the drain by a metal1 pad. Gate and plate nets never run
 on metal2 or metal3 apart from these via stacks.
 
 The route records name each path as NET.BLOCK.LOAD, from a spine to a bottom plate (for example
@@ -172,7 +172,7 @@ for x1, x2 and x3.
      - 4 via4, 14 via3
    * - a.x1.XM1, a.x1.XM3, b.x1.XM2, b.x1.XM4
      - m4 0.6 x 2.7 um, m1 0.5 x 1.38 um
-     - 1 via3, 1 via2, 1 via1
+     - 4 via3, 4 via2, 4 via1
    * - gn1.x1.XM1, gp1.x1.XM3 (and gn2, gp2)
      - m4 0.6 x 5.6 um
      - 1 via3, 1 via2, 1 via1
@@ -186,7 +186,9 @@ for x1, x2 and x3.
 Cut counts are computed from the drawn contact area with the cut size, spacing and border of
 Magic's GDS output, so they can differ by one row from the written cuts. Every via centre and
 cut edge is drawn on the 10 nm grid, because Magic's squares-grid output drops the cut of a
-minimum via whose edges fall between grid points. The single-cut stacks add about 11 ohm to each plate and gate route, which is
+minimum via whose edges fall between grid points. A plate route is 3.4 ohm with its four-cut
+stacks (11.9 ohm with single cuts, as first drawn), and a gate route 11.8 ohm with its single-cut
+stack, which a wider stack can't have at the gate pad without breaking metal1 spacing; both are
 small against the 1 kohm and 3.3 kohm reactance of the 200 fF and 60 fF caps at 800 MHz.
 
 Net capacitance
@@ -196,9 +198,9 @@ The sums below are over the C lines of Magic's flat extraction that touch each n
 the coupling to the net's own drive (rfp for a, rfn for gn1 and gp1), which adds to its MIM and
 does no harm. Other is everything else, vss included. The figures before come from ``signoff
 extract signoff/rectifier.toml rectifier`` on the earlier layout. The figures after come from
-``signoff extract`` on this layout with a copy of signoff/rectifier.toml that has no
-``extracted`` key (2026-12-25), because with that key the command returns the project's
-annotated netlist instead of Magic's.
+``signoff extract signoff/rectifier.toml rectifier -D pex= --to build/extracted`` on this layout
+(commit 01f7663, 2026-12-25), which ``make extracted`` runs; with the ``pex`` entry of [vars]
+left set, the command returns the project's annotated netlist instead of Magic's.
 
 .. list-table:: Extracted wiring capacitance (fF)
    :header-rows: 1
@@ -206,41 +208,33 @@ annotated netlist instead of Magic's.
    * - Net
      - Before: total, to vss, other than own RF
      - After: total, to vss, other than own RF
-     - Aim for other than own RF
    * - x1_a
      - 20.5, 6.7, 9.6
-     - 14.9, 3.1, 5.1
-     - 4
+     - 15.3, 3.3, 5.5
    * - x1_gn1
      - 12.4, 6.2, 9.3
      - 6.6, 2.1, 3.1
-     - 3
    * - x1_gp1
      - 18.1, 9.7, 14.0
      - 6.2, 1.5, 2.8
-     - 3
    * - x1_nb
      - 48.6, 23.0, 48.6
      - 17.4, 11.8, 17.4
-     -
    * - x1_pb
      - 32.2, 15.1, 32.2
      - 17.6, 8.7, 17.6
-     -
    * - xrail_a1
      - 14.3, 6.3, 9.0
-     - 9.5, 2.8, 4.4
-     - 4
+     - 9.9, 3.0, 4.8
    * - xrail_gn11
      - 10.3, 5.7, 9.1
      - 4.3, 1.5, 3.0
-     - 3
 
 The other stages and rail legs are within 0.2 fF of these, except that their share to vss
 moves to the local source nets (s1, s2, n1, vneg). The gp nets of the rail reach 2.4 fF. About
 2.8 fF of each stage plate net is coupling to the two source nets (1.4 fF to each), mostly from
 the devices' own drain and source strips and the wells under them, so the plate nets stay above
-the 4 fF aim. The longest piece of gate wiring is the 5.6 um stub across the three metal3
+4 fF. The longest piece of gate wiring is the 5.6 um stub across the three metal3
 lanes.
 
 Area and sizes

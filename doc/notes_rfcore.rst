@@ -97,6 +97,10 @@ values stand in the schematics beside each capacitor with the area, perimeter an
      - 1.8 V
      - 59 fF
 
+These are the schematic's estimates. The drawn pockets are larger (rectifier layout notes), and
+the extracted netlists take each pocket's capacitance from its drawn area and perimeter at the
+bias of its own stage (doc/extraction.rst), 22 to 24 fF for a stage pocket.
+
 The stage values take the middle stage at vout = 0.5 V (0.33 V across the p-well junction) for
 all three stages, because the stage schematic is shared. The kit's parameters are cj = 0.389
 fF/um2, mj = 0.340, pb = 0.588 V, cjsw = 0.374 fF/um, mjsw = 0.234, php = 0.535 V for pw2dn, and

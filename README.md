@@ -20,19 +20,19 @@ The rectifier and cap_bank are drawn in Magic (layout/) and every bench simulate
 
 ## Results
 
-The table is signoff's table of the clean-clone run of `.ci/run` on 2026-12-25 (commit 36d6671), with an empty HOME and nothing else on the machine. The whole run took 31 minutes: the spec check 28.2 minutes and the fault body_to_ground 3.0 minutes. The clean-clone run of the earlier commit 37b8aa9 gave the same table and the same figures at every corner in 29 minutes. It ended SIGNOFF OPEN: every failing item stands in signoff/pending, the fault body_to_ground is a listed miss, and the later commits change only documents and the reasons written in signoff/pending, not its keys. Every figure is from the schematic at a 50 ps maximum step (the rail at 25 ps). From one state 50 ps reads the output 1.3% high at tt and 2.1% high at ff_hot against 12.5 ps, which leaves pce_m5 at ff_hot (15.50%) with no margin for the step's error (time_step in signoff/pending and the whole-circuit design notes). Nothing is drawn or extracted yet, and the model, logic bench and flow are not built. signoff marks a row "not measured" when any corner gave no figure; at ss_cold the harvest and search settling of code 7 stopped after ten rounds, which takes the ss_cold rows with it.
+The table is signoff's table of the clean-clone run of `.ci/run` on 2026-12-25 (commit 01f7663), with an empty HOME and nothing else on the machine. The whole run took 44.0 minutes (2641 s): the spec check of signoff/coorec.toml 43.3 minutes, whose long pole is the whole-circuit search at ff_hot (43.2 minutes), and signoff/rectifier.toml and signoff/cap_bank.toml under a minute each. It ended with exit 0: SIGNOFF PASS for rectifier and cap_bank (DRC, LVS, extraction, their own rows and the fault layout_via), and SIGNOFF OPEN for coorec, where every failing item stands in signoff/pending. The rectifier and the cap bank are simulated from their extracted netlists with route resistance and pocket junctions (doc/extraction.rst); signoff writes "met" and "missed" for a row whose benches use only drawn blocks, and "on the schematic" where the sample-and-hold, the comparator or the logic take part, which stay schematic. Every figure is at a 50 ps maximum step (the rail at 25 ps); the step's error is measured on the schematic only (time_step in signoff/pending). signoff marks a row "not measured" when any corner gave no figure: at tt the harvest and search settling of code 6 stopped after ten rounds (0.3022 and 0.3066 V), which takes the tt rows of both benches with it, and the model, logic bench and flow are not built.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole circuit at -15 dBm into 100 kohm, output once the search holds, typical | at least 0.5 | 0.59513 | V | tt | 0.59513 | 0.59513 | met on the schematic |
+| whole circuit at -15 dBm into 100 kohm, output once the search holds, typical | at least 0.5 |  | V |  |  |  | not measured |
 | whole circuit at -15 dBm into 100 kohm, output once the search holds | at least 0.5 |  | V |  |  |  | not measured |
 | search started one code below the best, distance from the best code from the fourth clock on | at most 1 |  | codes |  |  |  | not measured |
-| storage rail power of hold, comparator and logic during the search | at most 5 | 4.6612 | uW | tt | 4.6612 | 4.6612 | met on the schematic |
+| storage rail power of hold, comparator and logic during the search | at most 5 |  | uW |  |  |  | not measured |
 | output at -15 dBm and 800 MHz into 100 kohm, lowest of the best code and its two neighbours | at least 0.5 |  | V |  |  |  | not measured |
-| output power over available source power at -5 dBm into 10 kohm, lowest of the best code and its two neighbours | at least 15 | 15.498 | % | ff_hot prf_dbm=-5 rload=10000 | 15.498 | 17.694 | met on the schematic |
-| efficiency at -5 dBm into 10 kohm, typical | at least 25 | 16.356 | % | tt prf_dbm=-5 rload=10000 | 16.356 | 16.356 | missed on the schematic (stretch) |
+| output power over available source power at -5 dBm into 10 kohm, lowest of the best code and its two neighbours | at least 15 | 14.844 | % | ff_hot prf_dbm=-5 rload=10000 | 14.844 | 16.895 | missed on the schematic |
+| efficiency at -5 dBm into 10 kohm, typical | at least 25 | 15.748 | % | tt prf_dbm=-5 rload=10000 | 15.748 | 15.748 | missed on the schematic (stretch) |
 | output at -20 dBm into 100 kohm | at least 0.25 |  | V |  |  |  | not measured (stretch) |
-| current into the output held at 1.0 V with RF removed, at 85 C | at most 200 | 1.6791 | nA | ff_hot temp=85 | 0.76818 | 1.6791 | met on the schematic |
+| current into the output held at 1.0 V with RF removed, at 85 C | at most 200 | 1.6792 | nA | ff_hot temp=85 | 0.7682 | 1.6792 | met on the schematic |
 | untrimmed comparator offset sigma at 0.5 V common mode, schematic mismatch | at most 8 | 4.7698 | mV | tt, sigma of 30 samples | 4.7698 | 4.7698 | met on the schematic |
 | model, pad capacitance 20% high and 20% low, clocks until the search holds, worst start code | at most 24 |  | clocks |  |  |  | not measured |
 | model, output at the held code over the best output of an exhaustive sweep, pad 20% high and low | at least 90 |  | % |  |  |  | not measured |
@@ -45,29 +45,34 @@ The table is signoff's table of the clean-clone run of `.ci/run` on 2026-12-25 (
 | comparator decision after firing, 9 mV step at vout from 0.2 V to 1.2 V | at most 50 | 32.864 | ns | ss_cold | 4.382 | 32.864 | met on the schematic |
 | magnitude of the mean offset referred to vout with both samplers in place | at most 3 | 1.6875 | mV | ff_hot | 0.5625 | 1.6875 | met on the schematic |
 | clocks of the search in which the logic saw no done | at most 0 |  | clocks |  |  |  | not measured |
-| largest voltage across any two terminals of a rectifier or bank device at -5 dBm | at most 1.98 | 2.0086 | V | ff_hot prf_dbm=-5 rload=10000 | 1.6466 | 2.0086 | missed on the schematic |
+| largest voltage across any two terminals of a rectifier or bank device at -5 dBm | at most 1.98 | 2.0218 | V | ff_hot prf_dbm=-5 rload=10000 | 1.668 | 2.0218 | missed on the schematic |
 | negative rail of the pmos gate bias, settled from 0 V at -15 dBm with its real load | at most -1 |  | V |  |  |  | not measured |
 | time after a one-code step toward and away from the best code until vout stays within 2 mV of its settled level | at most 400 |  | ns |  |  |  | not measured |
 | time from 0 V on every rectifier node to 90% of the settled output at the best code | at most 50 |  | us |  |  |  | not measured |
 | model table against transistor runs at pad 0.9 and 1.1 pF | at most 10 |  | % |  |  |  | not measured |
-| bank capacitance across the legs, code 15 less code 0, at 800 MHz | at least 300 | 307.15 | fF | ff_hot | 307.15 | 414.29 | met on the schematic |
-| mean bank step across the legs | at least 20, at most 25 | 27.619 | fF | ss_cold | 20.477 | 27.619 | missed on the schematic |
-| largest distance of a bank step from the mean step | at most 0.5 | 0.033772 | LSB | ff_hot | 0.032748 | 0.033772 | met on the schematic |
-| lowest parallel resistance of the bank across the legs over all codes, at 800 MHz | at least 50 | 53.676 | kohm | ss_cold | 53.676 | 86.331 | met on the schematic |
+| bank capacitance across the legs, code 15 less code 0, at 800 MHz | at least 300 | 301.16 | fF | ff_hot | 301.16 | 417.89 | met |
+| mean bank step across the legs | at least 20, at most 25 | 27.859 | fF | ss_cold | 20.078 | 27.859 | missed |
+| largest distance of a bank step from the mean step | at most 0.5 | 0.33554 | LSB | ff_hot | 0.29705 | 0.33554 | met |
+| lowest parallel resistance of the bank across the legs over all codes, at 800 MHz | at least 50 | 28.533 | kohm | ss_cold | 28.533 | 47.599 | missed |
 
-Figures at each corner in that run (harvest, search, rail and leakage benches, read from the run folders):
+Figures at each corner in that run (read from the run folders):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| harvest at -15 dBm into 100 kohm: vout (lowest of the best code and its neighbours) | 0.533 V (best code 10) | not settled (code 7 between 0.258 and 0.274 V, code 8 between 0.307 and 0.317 V after 10 rounds) | 0.598 V (best code 12) |
-| harvest at -15 dBm: startup_us, settle_ns | 1.87 us, 930 ns | none | 0.60 us, 300 ns |
-| harvest at -5 dBm into 10 kohm: pce_pct, vmax_device | 16.36%, 1.828 V | 17.69%, 1.647 V | 15.50%, 2.009 V |
-| harvest at -20 dBm: vout | no code started (staircase at most 0.017 V) | no code started (at most 0.006 V) | 0.134 V (best code 13) |
-| search: codes at the five falling edges, vout | 10 11 9 10 10 from 9, 0.595 V | none (settling failed) | 12 13 11 12 12 from 11, 0.627 V |
-| search: code_error, undecided_clocks | 0, 0 | none | 0, 0 |
-| search: storage power, and its shares (rectifier, bank, samplers, comparator, logic) | 4.66 uW (1.34, 0.54, 0.69, 0.63, 1.46 uW) | none | 12.19 uW (4.29, 2.00, 2.12, 1.85, 1.93 uW) |
-| rail: vneg | -0.204 V | not settled (-0.232 V at 12 us) | -0.212 V |
+| harvest at -15 dBm into 100 kohm: vout (lowest of the best code and its neighbours) | not settled (code 6 between 0.3022 and 0.3066 V after 10 rounds) | not settled (code 2, approach from below fell from 0.0952 to 0.0941 V) | 0.558 V (best code 5) |
+| harvest at -15 dBm: startup_us, settle_ns | none | none | 0.86 us, 275 ns |
+| harvest at -5 dBm into 10 kohm: pce_pct, vmax_device | 15.75%, 1.840 V | 16.90%, 1.668 V | 14.84%, 2.022 V |
+| harvest at -20 dBm: vout | no code started (staircase at most 0.024 V) | no code started (at most 0.008 V) | 0.091 V (best code 5) |
+| search: codes at the five falling edges, vout | none (settling failed) | none (settling failed) | 5 6 4 5 5 from 4, 0.580 V |
+| search: code_error, undecided_clocks | none | none | 0, 0 |
+| search: storage power, and its shares (rectifier, bank, samplers, comparator, logic) | none | none | 11.58 uW (4.16, 1.43, 2.12, 1.83, 2.03 uW) |
+| rail: vneg | not settled (-0.098 V at 12 us) | +0.084 V | -0.287 V |
 | leakage: current into vout with the RF stopped, 85 C | 1.05 nA | 0.77 nA | 1.68 nA |
+| rectifier alone (signoff/rectifier.toml): current into vout held at 1.0 V with the RF removed, 85 C | 1.05 nA | 0.77 nA | 1.67 nA |
+| bank: range, mean step, step error, lowest parallel resistance | 357.1 fF, 23.81 fF, 0.317 LSB, 38.0 kohm | 417.9 fF, 27.86 fF, 0.297 LSB, 28.5 kohm | 301.2 fF, 20.08 fF, 0.336 LSB, 47.6 kohm |
+| drawn area (signoff) | rectifier 103,187 um2 | cap_bank 32,813 um2 | |
+
+The schematic figures of the clean-clone run of commit 36d6671, before the layout, are kept in the design notes; at tt they were 0.533 V for vout_m15, 0.595 V for function_tt and 4.66 uW of search power.
 
 ## Use
 
