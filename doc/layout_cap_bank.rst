@@ -1,6 +1,9 @@
 Cap bank layout
 ===============
 
+.. image:: layout_cap_bank.png
+   :alt: cap_bank layout, made by make pictures from build/layout/cap_bank.gds
+
 The bank is drawn by ``layout/cap_bank.tcl`` in Magic with the kit's device
 generators and built by ``make build/layout/cap_bank.gds``. The cell is
 116.4 x 281.9 um (cap_bank.area_um2 = 32813). The MIM array sits at the top

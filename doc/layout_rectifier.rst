@@ -1,6 +1,9 @@
 Rectifier layout
 ================
 
+.. image:: layout_rectifier.png
+   :alt: rectifier layout, made by make pictures from build/layout/rectifier.gds
+
 The rectifier is drawn by layout/rectifier.tcl in Magic, with every device placed by the kit's
 generators and the wiring painted as straight rectangles. ``make build/layout/rectifier.gds``
 runs it. The script also writes build/layout/rectifier.routes (the RF route records) and
