@@ -28,11 +28,11 @@ class Staircase:
         return self.ends()[-1]
 
 
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
 def spice_number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)", text.strip().lower())
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnumk]?)", text.strip().lower())
     if not match:
         raise MeasureError(f"not a SPICE number: {text!r}")
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)

@@ -21,8 +21,11 @@ from collections import defaultdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
+from measure import MeasureError  # noqa: E402
 from route_resistance import RouteError, read_routes  # noqa: E402
+from staircase import element_nets, spice_number  # noqa: E402
 
 # pw2dn of the kit's parasitic diode models at tt: area and sidewall capacitance in fF/um2 and
 # fF/um, grading and built-in potential
@@ -103,21 +106,23 @@ def subcircuit(lines, cell):
     raise AnnotateError(f"no complete subcircuit {cell} in the netlist")
 
 
+def number(text):
+    try:
+        return spice_number(text)
+    except MeasureError as error:
+        raise AnnotateError(str(error)) from None
+
+
 def element(line):
     """Name, nets and the rest of an element line, or None for comments and dot lines."""
     fields = line.split()
     if not fields or fields[0][0] in "*.":
         return None
-    nets = []
-    rest = []
-    for field in fields[1:]:
-        if rest or "=" in field or field.lower().startswith("sky130_"):
-            rest.append(field)
-        else:
-            nets.append(field.lower())
-    if fields[0][0] in "cCrR" and len(nets) == 3:
-        rest.insert(0, nets.pop())
-    return fields[0], nets, rest
+    try:
+        nets, _ = element_nets(fields)
+    except MeasureError as error:
+        raise AnnotateError(str(error)) from None
+    return fields[0], [net.lower() for net in nets], fields[1 + len(nets):]
 
 
 def is_mim(parts):
@@ -135,13 +140,8 @@ def rename(line, old, new):
 def length_of(rest):
     for index, field in enumerate(rest):
         if field.lower().startswith("l="):
-            text = field[2:].lower()
-            scale = {"k": 1e3, "u": 1e-6, "m": 1e-3}.get(text[-1:], None)
-            try:
-                return float(text[:-1]) * scale if scale else float(text), index
-            except ValueError:
-                break
-    raise AnnotateError(f"resistor without a readable length: {' '.join(rest)}")
+            return number(field[2:]), index
+    raise AnnotateError(f"resistor without a length: {' '.join(rest)}")
 
 
 def merge_resistor_chains(body, rf_ports, sections=RF_SECTIONS):
@@ -235,17 +235,6 @@ def merge_resistor_chains(body, rf_ports, sections=RF_SECTIONS):
     return [line for line in merged if line is not None]
 
 
-def farads(text):
-    scale = {"f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9, "u": 1e-6}
-    text = text.lower()
-    try:
-        if text[-1:] in scale:
-            return float(text[:-1]) * scale[text[-1]]
-        return float(text)
-    except ValueError:
-        raise AnnotateError(f"unreadable capacitance {text!r}") from None
-
-
 def merge_parallel_capacitors(body):
     """One capacitor for each pair of nets, which leaves the circuit exactly as it was."""
     merged, first = [], {}
@@ -261,10 +250,10 @@ def merge_parallel_capacitors(body):
             continue
         pair = tuple(sorted(nets))
         if pair in first:
-            merged[first[pair]][2] += farads(rest[0])
+            merged[first[pair]][2] += number(rest[0])
         else:
             first[pair] = len(merged)
-            merged.append([name, pair, farads(rest[0])])
+            merged.append([name, pair, number(rest[0])])
     return [f"{item[0]} {item[1][0]} {item[1][1]} {item[2]:.6g}" if isinstance(item, list) else item
             for item in merged]
 
@@ -284,10 +273,7 @@ def merge_parallel_fingers(body):
         params = {}
         for field in rest[1:]:
             key, _, value = field.partition("=")
-            try:
-                params[key.lower()] = float(value)
-            except ValueError:
-                raise AnnotateError(f"unreadable transistor parameter {field!r}") from None
+            params[key.lower()] = number(value)
         if "w" not in params or "l" not in params:
             raise AnnotateError(f"transistor without w and l: {line!r}")
         key = (rest[0], params["l"], tuple(sorted((nets[0], nets[2]))), nets[1], nets[3])

@@ -207,8 +207,6 @@ proc pocket {devices pwell_net dnw_net x0 y0 x1 y1 tap_side} {
     set pw_perim [expr {2 * ($x1 - $x0 + $y1 - $y0)}]
     set dn_area [expr {($x1 - $x0 + 2.06) * ($y1 - $y0 + 2.06)}]
     set dn_perim [expr {2 * ($x1 - $x0 + $y1 - $y0 + 4.12)}]
-    # the rail's inner node is n1 inside the rail subcircuit, xrail_n1 in the flat netlist
-    if {$pwell_net eq "n1"} { set pwell_net xrail_n1 }
     puts $::pockets [format "pocket %s %s %s %.3f %.3f %.3f %.3f" $devices $pwell_net $dnw_net $pw_area $pw_perim $dn_area $dn_perim]
     return $tx
 }
@@ -280,7 +278,7 @@ proc leg {block y0 s nets sizes} {
     set ux1 [expr {$s * ($::device_x + 1.5)}]
     set devs $prefix$nname
     if {$replica ne ""} { append devs ",$prefix$replica" }
-    set tap [pocket $devs $nsrc $dnw [expr {min($ux0,$ux1)}] [expr {$yn - $pwh}] [expr {max($ux0,$ux1)}] [expr {$yn + $pwh}] [expr {-$s}]]
+    set tap [pocket $devs $pwell $dnw [expr {min($ux0,$ux1)}] [expr {$yn - $pwh}] [expr {max($ux0,$ux1)}] [expr {$yn + $pwh}] [expr {-$s}]]
 
     # caps: gate caps under the inner spine, coupling cap between the drains
     set gvn [expr {[gate_y nfet $yn $wn -1] - 0.3}]
@@ -401,9 +399,9 @@ proc leg {block y0 s nets sizes} {
 proc stage {block y0 vin vout} {
     tracks $y0 [list vss $vin $vout vout vneg vstore vbias]
     set z [dict create wc 10 wg 5.3 wn 5 wp 5]
-    set n [dict create own rfp opp rfn plate a gn gn1 gp gp1 nsrc $vin psrc $vout dnw vout nbias ${block}_nb pbias ${block}_pb pre l prefix ${block}_ nname XM1 pname XM3 replica XM6 rgn_name XR1 rgp_name XR3]
+    set n [dict create own rfp opp rfn plate a gn gn1 gp gp1 nsrc $vin pwell $vin psrc $vout dnw vout nbias ${block}_nb pbias ${block}_pb pre l prefix ${block}_ nname XM1 pname XM3 replica XM6 rgn_name XR1 rgp_name XR3]
     lassign [leg $block $y0 -1 $n $z] nlx nby plx pby
-    set n [dict create own rfn opp rfp plate b gn gn2 gp gp2 nsrc $vin psrc $vout dnw vout nbias ${block}_nb pbias ${block}_pb pre r prefix ${block}_ nname XM2 pname XM4 replica "" rgn_name XR2 rgp_name XR4]
+    set n [dict create own rfn opp rfp plate b gn gn2 gp gp2 nsrc $vin pwell $vin psrc $vout dnw vout nbias ${block}_nb pbias ${block}_pb pre r prefix ${block}_ nname XM2 pname XM4 replica "" rgn_name XR2 rgp_name XR4]
     lassign [leg $block $y0 1 $n $z] nrx nby prx pby
     ptap 0 [dict get $::track vss]
 
@@ -478,12 +476,13 @@ proc diode_mos {name type x y w l} {
 }
 
 # negative rail stage: two legs, storage on its own net in the centre
-proc rail {block y0 nsrc psrc storage_net names} {
+# pwell is the nmos source net as the flat netlist names it, for the pocket record
+proc rail {block y0 nsrc pwell psrc storage_net names} {
     lassign $names a b gn1 gn2 gp1 gp2 m1 m2 m3 m4 r1 r2 r3 r4
     tracks $y0 [list vss n1 vneg vstore nr]
     set z [dict create wc 7 wg 3 wn 4 wp 4]
-    leg $block $y0 -1 [dict create own rfp opp rfn plate $a gn $gn1 gp $gp1 nsrc $nsrc psrc $psrc dnw vstore nbias nr pbias vneg pre l prefix xrail_ nname $m1 pname $m3 replica "" rgn_name $r1 rgp_name $r3] $z
-    leg $block $y0 1 [dict create own rfn opp rfp plate $b gn $gn2 gp $gp2 nsrc $nsrc psrc $psrc dnw vstore nbias nr pbias vneg pre r prefix xrail_ nname $m2 pname $m4 replica "" rgn_name $r2 rgp_name $r4] $z
+    leg $block $y0 -1 [dict create own rfp opp rfn plate $a gn $gn1 gp $gp1 nsrc $nsrc pwell $pwell psrc $psrc dnw vstore nbias nr pbias vneg pre l prefix xrail_ nname $m1 pname $m3 replica "" rgn_name $r1 rgp_name $r3] $z
+    leg $block $y0 1 [dict create own rfn opp rfp plate $b gn $gn2 gp $gp2 nsrc $nsrc pwell $pwell psrc $psrc dnw vstore nbias nr pbias vneg pre r prefix xrail_ nname $m2 pname $m4 replica "" rgn_name $r2 rgp_name $r4] $z
     ptap 0 [dict get $::track vss]
     storage ${block}_store -8 [expr {$y0 + 95}] 7 $storage_net
     if {$block eq "rail1"} {
@@ -610,8 +609,8 @@ foreach {block y} $blocks {
         x2 { stage x2 $y s1 s2 }
         x3 { stage x3 $y s2 vout }
         ref { reference $y }
-        rail1 { rail rail1 $y n1 vss n1 {a1 b1 gn11 gn12 gp11 gp12 XM11 XM12 XM13 XM14 XR11 XR12 XR13 XR14} }
-        rail2 { rail rail2 $y vneg n1 vneg {a2 b2 gn21 gn22 gp21 gp22 XM21 XM22 XM23 XM24 XR21 XR22 XR23 XR24} }
+        rail1 { rail rail1 $y n1 xrail_n1 vss n1 {a1 b1 gn11 gn12 gp11 gp12 XM11 XM12 XM13 XM14 XR11 XR12 XR13 XR14} }
+        rail2 { rail rail2 $y vneg vneg n1 vneg {a2 b2 gn21 gn22 gp21 gp22 XM21 XM22 XM23 XM24 XR21 XR22 XR23 XR24} }
     }
 }
 

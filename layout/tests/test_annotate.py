@@ -192,3 +192,12 @@ def test_fingers_of_one_transistor_become_one_device():
 def test_unreadable_transistor_fails():
     with pytest.raises(AnnotateError):
         merge_parallel_fingers(["X1 a g b vss sky130_fd_pr__nfet_01v8 w=one l=0.15"])
+
+
+def test_lengths_and_values_read_as_spice_numbers():
+    lines = ["X1 g n1 vss sky130_fd_pr__res_high_po_0p35 l=1.5k",
+             "X2 n1 bias vss sky130_fd_pr__res_high_po_0p35 l=500",
+             "X3 g rfp sky130_fd_pr__cap_mim_m3_1 l=5 w=5"]
+    assert resistors(merge_resistor_chains(lines, ["rfp"], sections=1)) == [["g", "bias", "l=2000"]]
+    with pytest.raises(AnnotateError):
+        merge_parallel_capacitors(["C1 a b 1e-15", "C2 a b 2x"])

@@ -99,6 +99,6 @@ The project needs `signoff`, the sign-off command installed on the build machine
 | spice/ | coorec.spice, the level that joins the blocks |
 | benches/ | ngspice decks, bench scripts and their tests |
 | tools/ | the generator of the logic's transistor netlist, cpu_times.py, which reads the wall and processor time of each run of a signoff run for the CPU page, and layout_png.py, which draws the layout pictures |
-| signoff/ | the sign-off configurations (coorec.toml for the whole IP, rectifier.toml and cap_bank.toml for the drawn blocks), the copy of the locked rows, the pending list |
+| signoff/ | the sign-off configurations (coorec.toml for the whole IP, rectifier.toml and cap_bank.toml for the drawn blocks, which take their corners from drawn/corners.toml), the copy of the locked rows, the pending list |
 | doc/ | datasheet notes, design review, design notes, CPU times |
 | tests/ | the logic's Icarus self-check, the pocket junction balance deck (junction/), test inputs (cases/) and planted faults (faults/: body_to_ground, layout_via) |
