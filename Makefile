@@ -58,7 +58,11 @@ build/synth/search_logic.v: rtl/search_logic.sv rtl/synth.tcl
 	@mkdir -p $(@D)
 	yosys -q -c rtl/synth.tcl -l build/synth/yosys.log
 
-build/netlist/search_logic.spice: build/synth/search_logic.v tools/verilog_to_spice.py
+# routed netlist of the logic from the stock OpenROAD flow, which also prints its figures
+build/flow/search_logic.v: rtl/search_logic.sv $(wildcard flow/*)
+	sh flow/run.sh $(@D)
+
+build/netlist/search_logic.spice: build/flow/search_logic.v tools/verilog_to_spice.py
 	@mkdir -p $(@D)
 	$(PYTHON) tools/verilog_to_spice.py $< $(STDCELLS)/spice/sky130_fd_sc_hd.spice > $@.tmp
 	mv $@.tmp $@

@@ -61,7 +61,8 @@ def search_deck(header, netlist, code_init, initial, edges):
             ".option gmin=1e-15\n"
             "xdut rfp rfn vout vstore 0 clk rst_n code_init0 code_init1 code_init2 code_init3 "
             "code0 code1 code2 code3 locked coorec\n"
-            f"vclock clock 0 pulse(0 {{vdd}} 0 5n 5n {PERIOD / 2 - 5e-9:g} {PERIOD:g})\n"
+            # 1 ns edges, as the logic's constraints take at the clk pin
+            f"vclock clock 0 pulse(0 {{vdd}} 0 1n 1n {PERIOD / 2 - 1e-9:g} {PERIOD:g})\n"
             "rclock clock clk 100\n"
             f"vreset reset 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + 5e-9:g} {{vdd}})\n"
             "rreset reset rst_n 1k\n"

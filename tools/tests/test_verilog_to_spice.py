@@ -282,3 +282,102 @@ def test_width_without_number_fails_cleanly(tmp_path, capsys):
     assert status == 1
     assert out == ""
     assert "number" in err
+
+
+PHYSICAL = """\
+.subckt sky130_fd_sc_hd__fill_1 VGND VNB VPB VPWR
+.ends
+.subckt sky130_fd_sc_hd__tapvpwrvgnd_1 VGND VPWR
+.ends
+.subckt sky130_fd_sc_hd__decap_3 VGND VNB VPB VPWR
+X0 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=870000u l=590000u
+X1 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=550000u l=590000u
+.ends
+.subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI LO
+XR0 VGND LO sky130_fd_pr__res_generic_po w=480000u l=45000u
+XR1 HI VPWR sky130_fd_pr__res_generic_po w=480000u l=45000u
+.ends
+"""
+
+# written the way OpenROAD writes the routed netlist, with every physical cell
+ROUTED = """\
+module search_logic (clk,
+    done,
+    fire,
+    locked,
+    ready,
+    rst_n,
+    sample_best,
+    sample_now,
+    up,
+    code,
+    code_init);
+ input clk;
+ input done;
+ output fire;
+ output locked;
+ input ready;
+ input rst_n;
+ output sample_best;
+ output sample_now;
+ input up;
+ output [3:0] code;
+ input [3:0] code_init;
+
+ wire net;
+ wire \\code_q[0] ;
+
+ sky130_fd_sc_hd__dfrtn_1 \\code_q[0]$_DFFE_NN0P_  (.D(net),
+    .Q(\\code_q[0] ),
+    .RESET_B(rst_n),
+    .CLK_N(clk));
+ sky130_fd_sc_hd__conb_1 \\started$_DFF_NN0__1  (.HI(net));
+ sky130_fd_sc_hd__inv_1 _7_ (.A(\\code_q[0] ),
+    .Y(code[0]));
+ sky130_fd_sc_hd__fill_1 FILLER_0_0 ();
+ sky130_fd_sc_hd__tapvpwrvgnd_1 TAP_TAPCELL_ROW_0_12 ();
+ sky130_fd_sc_hd__decap_3 FILLER_1_4 ();
+endmodule
+"""
+
+
+def test_routed_netlist(tmp_path, capsys):
+    status, out, err = run(tmp_path, capsys, ROUTED, LIBRARY + PHYSICAL)
+    assert status == 0, err
+    lines = out.splitlines()
+    assert lines[1:3] == ["* 4 cells", "* 2 cells without devices left out"]
+    assert PORTS in lines
+    assert cell_lines(out) == [
+        "Xcode_q_0___dffe_nn0p clk net rst_n vss vss vstore vstore code_q_0 sky130_fd_sc_hd__dfrtn_1",
+        "Xstarted__dff_nn0__1 vss vss vstore vstore net open1 sky130_fd_sc_hd__conb_1",
+        "Xn7 code_q_0 vss vss vstore vstore code0 sky130_fd_sc_hd__inv_1",
+        "Xfiller_1_4 vss vss vstore vstore sky130_fd_sc_hd__decap_3",
+    ]
+    assert "fill_1" not in out and "tapvpwrvgnd_1" not in out
+    decap = cell_body(out, "sky130_fd_sc_hd__decap_3")
+    assert len(decap) == 2 and all(len(junctions(line)) == 4 for line in decap)
+    assert "ad=" not in "".join(cell_body(out, "sky130_fd_sc_hd__conb_1"))
+
+
+@pytest.mark.parametrize(
+    "verilog, message",
+    [
+        (ROUTED.replace("FILLER_0_0 ();", "FILLER_0_0 ()"), "expected ';'"),
+        (ROUTED.replace("FILLER_0_0 ();", "FILLER_0_0 (.X(clk));"), "has no pin X"),
+        (ROUTED.replace("sky130_fd_sc_hd__fill_1", "sky130_fd_sc_hd__fill_3"), "unknown cell"),
+    ],
+    ids=["unterminated", "pin on a fill cell", "unknown fill cell"],
+)
+def test_bad_routed_netlist_fails_cleanly(tmp_path, capsys, verilog, message):
+    status, out, err = run(tmp_path, capsys, verilog, LIBRARY + PHYSICAL)
+    assert status == 1
+    assert out == ""
+    assert message in err
+
+
+def test_only_cells_without_devices_fails(tmp_path, capsys):
+    body = "  sky130_fd_sc_hd__fill_1 FILLER_0_0 ();\n  sky130_fd_sc_hd__tapvpwrvgnd_1 TAP_0 ();\n"
+    status, out, err = run(tmp_path, capsys, netlist(body), LIBRARY + PHYSICAL)
+    assert status == 1
+    assert out == ""
+    assert "no cell instances" in err
