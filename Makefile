@@ -14,7 +14,7 @@ EXTRACTED := $(DRAWN:%=build/pex/%.spice)
 PICTURES := $(DRAWN:%=doc/layout_%.png)
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layouts extracted pictures sim test unit far-start offset-search crossings startup clean
+.PHONY: all netlists layouts extracted pictures plots sim test unit far-start offset-search crossings startup model-record clean
 
 all: netlists layouts
 
@@ -122,6 +122,16 @@ crossings: netlists
 	  signoff sim benches/crossings.toml $$bench --corner $$corner $$at \
 	    --out build/signoff/crossing.$$bench.$$corner || true; \
 	done; done
+
+# model searches over a fine pad grid from the tables of a model bench run, outside CI
+MODEL_RUN ?= build/signoff/coorec/spec/model
+model-record:
+	$(PYTHON) benches/model_record.py $(MODEL_RUN)
+
+# the datasheet's plots from the run folders of a signoff run of coorec, remade only by hand
+SIGNOFF_RUN ?= build/signoff/coorec
+plots:
+	$(PYTHON) tools/datasheet_plots.py $(SIGNOFF_RUN) doc
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@ Search logic
 
 The search logic is a hill-climb over the 4-bit cap bank code, written in
 SystemVerilog (rtl/search_logic.sv) and synthesised by Yosys to
-sky130_fd_sc_hd cells. Its state is eight flip-flops, all sky130_fd_sc_hd__dfrtn_1
+sky130_fd_sc_hd cells. Its state is nine flip-flops, all sky130_fd_sc_hd__dfrtn_1
 clocked on the falling edge of clk and cleared asynchronously while rst_n is
 low:
 
@@ -14,6 +14,7 @@ code_q        4      present code once the search has started
 down          1      direction of travel
 started       1      the first falling edge after rst_n rose has passed
 reversed      1      the first fall has been seen and the direction turned
+risen         1      a rise has been seen since the search started
 locked        1      the search holds
 ============  =====  ==================================================
 
@@ -22,7 +23,9 @@ started ? code_q : code_init), so no output depends on the power-up state of
 a flip-flop. The best code so far is always one step behind the present code,
 so the best code needs no register of its own. Every move is one 4-bit adder
 on code_q with an offset of one step on, one step back, two steps back or
-none, signed by the direction.
+none, signed by the direction. While the search probes (see below) the best
+code is the start code, which the logic reads from code_init, so code_init
+must hold from the release of rst_n until locked rises.
 
 Sequence
 --------
@@ -33,22 +36,67 @@ falling edge the logic reads up and done, which the comparator holds from the
 decision until the next rising edge. A rise is up and done together, and
 anything else is a fall.
 
-=====================================  ==========================================
-Case at a falling edge                 Action
-=====================================  ==========================================
-rise, next step in range               step on in the same direction
-first fall                             turn, jump two steps back past the best
-first fall, jump out of range          return to the best code, lock
-rise at a range edge, before the turn  turn, one step back (best + new direction)
-fall after the turn                    return one step to the best code, lock
-rise at a range edge, after the turn   keep the code, lock
-=====================================  ==========================================
+=================================================  ==========================================
+Case at a falling edge                             Action
+=================================================  ==========================================
+rise, next step in range                           step on in the same direction
+first fall                                         turn, jump two steps back past the best
+rise at a range edge, before the turn              turn, one step back (best + new direction)
+fall after the turn                                return one step to the best code, lock
+rise at a range edge, after the turn               keep the code, lock
+fall where it would lock, with no rise seen yet    probe instead of locking
+=================================================  ==========================================
+
+A first fall whose jump would leave the range comes only from codes 0 and 15,
+before any rise, so it always leads to the probe.
 
 Started one code below the best code b, the code after the first four falling
 edges is b, b+1, b-1 and b, with locked high at the fourth. Started one code
-above, it is b+2, b, b-1 and b. A comparator that never sets done locks after
-three edges (b, b-2, b-1 from b-1), so it can only stop the search early.
+above, it is b+2, b, b-1 and b. Neither search probes, because both see a rise.
 Locked holds until rst_n falls.
+
+Probe
+-----
+
+Far from the peak the output can be flat to within a fraction of a millivolt,
+so the first step and the jump back both read as falls and a plain hill-climb
+would lock at its start code. A search that has seen no rise when it would
+lock therefore probes the codes 4, 8 and 12 away from the start code s, in the
+order s+4, s-4, s+8, s-8, s+12 and s-12, and skips every code outside 0 to 15.
+Every start code has exactly three probes in range, one in each of the other
+quarters of the range, and each keeps the low two bits of s:
+
+==========  ======================
+Start s     Probes in order
+==========  ======================
+0 to 3      s+4, s+8, s+12
+4 to 7      s+4, s-4, s+8
+8 to 11     s+4, s-4, s-8
+12 to 15    s-4, s-8, s-12
+==========  ======================
+
+Each probe is compared with hold_best, which still holds the start code's
+output, and a missing done counts as a fall as at every other edge. The first
+probe that reads as a rise becomes the best code, and the search climbs on
+from it by the rules above, as before a turn, in the probe's direction. The
+next code is one step further from the start, and a fall there turns and jumps
+back past the best code. A probe that rises at code 0 or 15 turns back one
+step as any rise at a range edge. If all three probes read as falls, the code
+returns to the start code and locked rises.
+
+With the same output at every code (or a comparator that never sets done) the
+search from code 7 runs 8, 6, 11, 3, 15 and 7 with locked high at the sixth
+edge. From code 0 or 15 the jump does not fit, so the probes start at the
+second edge (1, 4, 8, 12, 0 and 14, 11, 7, 3, 15) and locked rises at the
+fifth. Such a comparator therefore still leaves the code at its start.
+
+The probe keeps the flip-flop count low. The probes and the first step differ
+in bit 0 of the code (a probe keeps the start's low bits, the first step
+changes them), so risen, reversed and that bit together tell apart the first
+comparison, a probe, the climb and the two states after the turn. A probe
+takes the upper two bits of code_q from a table of the start's quarter and
+the lower two from the adder, which steps back onto the start's low bits on
+the way in and holds them between probes.
 
 Ports
 -------
@@ -58,7 +106,7 @@ Port            Direction  Function
 ==============  =========  ===========================================================
 clk             input      1 MHz search clock
 rst_n           input      low holds code at code_init, both samplers track
-code_init[3:0]  input      start code
+code_init[3:0]  input      start code, held from the release of rst_n until locked rises
 up, done        input      comparator decision, held until the next rising edge of clk
 ready           input      clk and the comparator's delayed clock
 code[3:0]       output     present code, the bank bits
@@ -102,13 +150,24 @@ counts half of that strip for each (area 0.145 W, perimeter W + 0.29).
 Devices that already carry junction areas keep them. The estimate is
 tested in tools/tests/test_verilog_to_spice.py.
 
-==========================  =====
-Figure                      Value
-==========================  =====
-flip-flops                  8
-cells                       86
-transistors                 636
-==========================  =====
+The figures below are for the synthesised netlist of rtl/synth.tcl and for
+the routed netlist of the OpenROAD flow (sh flow/run.sh build/flow), from
+which make builds build/netlist/search_logic.spice. The routed one carries
+the flow's clock tree and repair buffers as well.
+
+==========================  ===========  ======
+Figure                      Synthesised  Routed
+==========================  ===========  ======
+flip-flops                  9            9
+cells                       121          163
+transistors                 836          930
+==========================  ===========  ======
+
+The probe costs one flip-flop (risen) and 200 transistors synthesised, 220
+routed, against eight flip-flops with 636 and 710 transistors before it. A trial
+mapping through the flow's own synthesis put about 80 of them in the probe
+table and the choice of the next quarter, and about 60 in risen and the
+terms that read it.
 
 The first mapping with the default ABC script gave 91 cells and 803
 transistors. Writing every move as one adder and mapping for area brought it
@@ -116,22 +175,27 @@ to 89 cells and 640 transistors, which matters because each transistor of the
 logic is evaluated at every time step of the whole-circuit runs. Stopping
 sample_now at the lock costs one gate (644 transistors with the earlier
 script). The fraig and sweep passes and the ban on clkinv bring it to 86
-cells and 636 transistors. Counts are of the MOS lines in
-build/netlist/search_logic.spice over all instances. The flip-flops carry 224
-of them, and a script that maps with ``map`` instead of ``amap`` gave 650.
+cells and 636 transistors. Counts are of the MOS lines of the transistor
+netlist over all instances. The eight flip-flops carried 224 of them, and a
+script that maps with ``map`` instead of ``amap`` gave 650.
 
 Checks
 ------
 
 tests/rtl/run.sh runs the Icarus self-check (tests/rtl/search_logic_tb.sv)
 around a synthetic output curve with one peak, with behavioural samplers and
-a behavioural comparator in the testbench. Its 17 cases cover starts at b-1
-and b+1 for b of 0, 1, 8, 14 and 15, starts three codes away, a dead
-comparator, one missing done, locked holding for four more edges with fire
-quiet and sample_now low in both clock phases, a reset in the high phase, and no unknown output from power-up on.
-``tests/rtl/run.sh`` checks the RTL and ``tests/rtl/run.sh gates`` the
-synthesised netlist on the kit's Verilog cell models. Both end in
-"17 passed, 0 failed".
+a behavioural comparator in the testbench. Its 22 cases cover starts at b-1
+and b+1 for b of 0, 1, 8, 14 and 15, starts at b of 0 and 15, starts three
+codes away, a dead comparator at codes 0, 7 and 15, one missing done, and
+curves with a flat tail, where a probe above or below the start finds the
+peak, a probe beyond the range is skipped, a probe rises at code 15 or every
+probe falls. Every case checks locked holding for four more edges with fire
+quiet and sample_now low in both clock phases, a reset in the high phase, and
+no unknown output from power-up on. ``tests/rtl/run.sh`` checks the RTL and
+``tests/rtl/run.sh gates`` the synthesised netlist on the kit's Verilog cell
+models. Both end in "22 passed, 0 failed". The logic bench (benches/logic.py)
+checks the same sequence around the real-number model, with flat-tailed
+outputs from every start code among its cases.
 
 The transistor check at tt was run on the netlist of 640 transistors without
 junction areas, before sample_now stopped at the lock, and has not been

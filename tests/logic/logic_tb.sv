@@ -64,6 +64,25 @@ module logic_tb;
         return (a > b) ? a - b : b - a;
     endfunction
 
+    // outputs by code at -15 dBm, flat far from the peak
+    real flat_tails [4][16] = '{
+        '{0.1383, 0.0489, 0.0147, 0.0069, 0.0031, 0.0015, 0.0008, 0.0005,
+          0.0003, 0.0003, 0.0003, 0.0002, 0.0002, 0.0002, 0.0003, 0.0004},
+        '{0.0007, 0.0009, 0.0020, 0.0051, 0.0138, 0.0514, 0.1151, 0.1355,
+          0.0424, 0.0144, 0.0043, 0.0022, 0.0009, 0.0005, 0.0003, 0.0003},
+        '{0.5799, 0.5777, 0.5418, 0.4904, 0.4146, 0.3214, 0.2309, 0.1503,
+          0.0758, 0.0456, 0.0272, 0.0239, 0.0184, 0.0152, 0.0127, 0.0126},
+        '{0.4871, 0.4362, 0.2778, 0.1225, 0.0283, 0.0131, 0.0095, 0.0118,
+          0.0099, 0.0097, 0.0094, 0.0096, 0.0093, 0.0092, 0.0083, 0.0065}};
+    string flat_tail_names [4] = '{"ss_cold_pad_1200", "ss_cold_pad_800", "ff_hot_pad_1200", "tt_pad_1200"};
+
+    // The offset is no multiple of 0.05 mV, so no decision sits on a tie of the 0.1 mV steps.
+    task automatic flat_tail_table(input integer index, input real offset);
+        for (int code_value = 0; code_value < 16; code_value++)
+            levels[code_value] = flat_tails[index][code_value];
+        write_table($sformatf("%s_%s", flat_tail_names[index], offset > 0.0 ? "rise" : "fall"), 0, 20, offset);
+    endtask
+
     task automatic peak_table(input integer peak);
         for (int index = 0; index < 16; index++)
             levels[index] = 0.6 - 0.025 * distance(index, peak);
@@ -74,27 +93,61 @@ module logic_tb;
     integer expect_code [1:MAX_EDGES];
     integer expect_lock;
 
+    function automatic logic fits(input integer code_value);
+        return code_value >= 0 && code_value <= 15;
+    endfunction
+
     task automatic plan(input integer start, input integer undecided);
         integer now;
         integer best;
         integer step;
+        integer probe_index;
+        integer probes [6] = '{4, -4, 8, -8, 12, -12};
         logic   turned;
+        logic   risen;
+        logic   probing;
         logic   rise;
 
         step = (start == 15) ? -1 : 1;
         best = start;
         now = start + step;
         turned = 1'b0;
+        risen = 1'b0;
+        probing = 1'b0;
+        probe_index = -1;
         expect_code[1] = now;
         expect_lock = 0;
         for (int edge_index = 2; edge_index <= MAX_EDGES; edge_index++) begin
             rise = edge_index - 1 != undecided
                    && HALF * (levels[now] - levels[best]) + offset_mv * 1e-3 > 0.0;
-            if (rise)
+            if (rise) begin
                 best = now;
-            if (rise && now + step >= 0 && now + step <= 15) begin
+                risen = 1'b1;
+            end
+
+            // a probe that rises climbs on away from the start
+            if (rise && probing) begin
+                probing = 1'b0;
+                turned = 1'b0;
+                step = (now > start) ? 1 : -1;
+            end
+
+            if (rise && fits(now + step)) begin
                 now = now + step;
-            end else if (!turned && best - step >= 0 && best - step <= 15) begin
+            end else if (!rise && (probing || (!risen && (turned || !fits(best - step))))) begin
+                probing = 1'b0;
+                for (int index = probe_index + 1; index < 6 && !probing; index++)
+                    if (fits(start + probes[index])) begin
+                        probing = 1'b1;
+                        probe_index = index;
+                    end
+                if (probing) begin
+                    now = start + probes[probe_index];
+                end else begin
+                    now = start;
+                    expect_lock = edge_index;
+                end
+            end else if (!turned && fits(best - step)) begin
                 turned = 1'b1;
                 step = -step;
                 now = best + step;
@@ -233,10 +286,10 @@ module logic_tb;
                 search($sformatf("peak %0d", peak), start, 0, 2, 0, 0);
         end
         check_plan("peak 15", 14, 3, 64'h0_0fef);
-        check_plan("peak 15", 15, 2, 64'h0_00fe);
+        check_plan("peak 15", 15, 5, 64'hf_37be);
         peak_table(0);
         check_plan("peak 0", 1, 3, 64'h0_0002);
-        check_plan("peak 0", 0, 2, 64'h0_0001);
+        check_plan("peak 0", 0, 5, 64'h0_c841);
         $display("logic bench: %0d searches over every peak and start", searches);
 
         // flat and stepped outputs decided by the offset alone
@@ -246,6 +299,8 @@ module logic_tb;
         for (int start = 0; start < 16; start++)
             search("flat, offset +0.3 mV", start, 0, 2, 0, 0);
         write_table("flat_fall", 0, 20, -0.3);
+        check_plan("flat, offset -0.3 mV", 7, 6, 64'h7f_3b68);
+        check_plan("flat, offset -0.3 mV", 13, 6, 64'hd1_59ce);
         for (int start = 0; start < 16; start++)
             search("flat, offset -0.3 mV", start, 0, 2, 0, 0);
         for (int index = 0; index < 16; index++)
@@ -261,6 +316,20 @@ module logic_tb;
             search("two peaks", start, 0, 2, 0, 0);
         $display("logic bench: %0d searches with flat, stepped and two-peaked outputs", searches);
 
+        // flat tails, where the first step and the turn read as falls
+        flat_tail_table(0, -0.12);
+        check_plan("ss_cold_pad_1200", 9, 11, 64'h0101_2345_d8a);
+        flat_tail_table(1, -0.12);
+        check_plan("ss_cold_pad_800", 0, 8, 64'h7687_6541);
+        for (int index = 0; index < 4; index++)
+            for (int sign = -1; sign <= 1; sign += 2) begin
+                flat_tail_table(index, 0.12 * sign);
+                for (int start = 0; start < 16; start++)
+                    search($sformatf("%s, offset %0.2f mV", flat_tail_names[index], 0.12 * sign),
+                           start, 0, 2, 0, 0);
+            end
+        $display("logic bench: %0d searches with flat tails", searches);
+
         // a missing done in each clock of the search
         for (int pair = 0; pair < 6; pair++) begin
             integer normal;
@@ -271,6 +340,9 @@ module logic_tb;
                 search($sformatf("peak %0d, no done from fire %0d", missing_peak[pair], missing),
                        missing_start[pair], missing, 2, 0, 0);
         end
+        flat_tail_table(0, -0.12);
+        for (int missing = 1; missing < 11; missing++)
+            search($sformatf("%s, no done from fire %0d", flat_tail_names[0], missing), 9, missing, 2, 0, 0);
         $display("logic bench: %0d searches with one done missing", searches);
 
         // reset in the middle of a search, in both clock phases, then a fresh search
@@ -285,6 +357,9 @@ module logic_tb;
         search("fresh search", 3, 0, 2, 0, 0);
         search("reset in the low phase after the lock", 8, 0, 0, 4, 300);
         search("fresh search", 7, 0, 2, 0, 0);
+        flat_tail_table(0, -0.12);
+        search("reset between two probes", 9, 0, 0, 4, 300);
+        search("fresh search", 12, 0, 2, 0, 0);
         $display("logic bench: %0d searches with resets in between", searches);
 
         // long hold after the lock

@@ -27,18 +27,23 @@ module search_logic_tb;
 
     always #500 clk = !clk;
 
-    // output curve with one peak, in mV
+    // output curve with one peak, in mV, flat from tail codes away on when tail is above 0
     integer peak = 8;
+    integer tail = 0;
     integer vout_now;
     integer vout;
     integer held_best;
     integer held_now;
 
-    function automatic integer level(input integer c, input integer top);
-        level = 1000 - 20 * ((c > top) ? c - top : top - c);
+    function automatic integer level(input integer c, input integer top, input integer flat);
+        integer distance;
+        distance = (c > top) ? c - top : top - c;
+        if (flat > 0 && distance > flat)
+            distance = flat;
+        level = 1000 - 20 * distance;
     endfunction
 
-    always @(*) vout_now = level(code, peak);
+    always @(*) vout_now = level(code, peak, tail);
     always @(vout_now) vout <= #20 vout_now;
 
     always @(*) if (sample_best) held_best = vout;
@@ -114,13 +119,14 @@ module search_logic_tb;
 
     // expected codes after each falling edge, first edge in the low nibble
     task automatic run_case(input string name, input integer start, input integer best,
-                            input logic kill, input integer miss, input logic [31:0] expected,
-                            input integer edges, input integer lock_edge);
+                            input integer flat, input logic kill, input integer miss,
+                            input logic [63:0] expected, input integer edges, input integer lock_edge);
         string seen;
         integer want;
         errors = 0;
         seen = "";
         peak = best;
+        tail = flat;
         dead = kill;
         miss_clock = miss;
 
@@ -200,23 +206,28 @@ module search_logic_tb;
             $display("FAIL power-up");
         end
 
-        //       name                  start best dead miss  codes (last first)         edges lock
-        run_case("below mid",          7,    8,   0,   -1,   32'h0000_8798,             4,    4);
-        run_case("above mid",          9,    8,   0,   -1,   32'h0000_878a,             4,    4);
-        run_case("below 1",            0,    1,   0,   -1,   32'h0000_1021,             4,    4);
-        run_case("above 1",            2,    1,   0,   -1,   32'h0000_1013,             4,    4);
-        run_case("above 0",            1,    0,   0,   -1,   32'h0000_0002,             3,    3);
-        run_case("at 0",               0,    0,   0,   -1,   32'h0000_0001,             2,    2);
-        run_case("below 14",           13,   14,  0,   -1,   32'h0000_edfe,             4,    4);
-        run_case("above 14",           15,   14,  0,   -1,   32'h0000_efde,             4,    4);
-        run_case("below 15",           14,   15,  0,   -1,   32'h0000_0fef,             3,    3);
-        run_case("at 15",              15,   15,  0,   -1,   32'h0000_00fe,             2,    2);
-        run_case("three below",        2,    5,   0,   -1,   32'h0054_6543,             6,    6);
-        run_case("three above",        11,   8,   0,   -1,   32'h0087_89ac,             6,    6);
-        run_case("dead comparator",    7,    8,   1,   -1,   32'h0000_0768,             3,    3);
-        run_case("dead at 0",          0,    8,   1,   -1,   32'h0000_0001,             2,    2);
-        run_case("dead at 15",         15,   8,   1,   -1,   32'h0000_00fe,             2,    2);
-        run_case("missed done",        5,    8,   0,   2,    32'h0000_6576,             4,    4);
+        //       name                  start best tail dead miss  codes (last first)        edges lock
+        run_case("below mid",          7,    8,   0,   0,   -1,   64'h8798,                  4,    4);
+        run_case("above mid",          9,    8,   0,   0,   -1,   64'h878a,                  4,    4);
+        run_case("below 1",            0,    1,   0,   0,   -1,   64'h1021,                  4,    4);
+        run_case("above 1",            2,    1,   0,   0,   -1,   64'h1013,                  4,    4);
+        run_case("above 0",            1,    0,   0,   0,   -1,   64'h0002,                  3,    3);
+        run_case("at 0",               0,    0,   0,   0,   -1,   64'h0_c841,                5,    5);
+        run_case("below 14",           13,   14,  0,   0,   -1,   64'hedfe,                  4,    4);
+        run_case("above 14",           15,   14,  0,   0,   -1,   64'hefde,                  4,    4);
+        run_case("below 15",           14,   15,  0,   0,   -1,   64'h0fef,                  3,    3);
+        run_case("at 15",              15,   15,  0,   0,   -1,   64'hf_37be,                5,    5);
+        run_case("three below",        2,    5,   0,   0,   -1,   64'h54_6543,               6,    6);
+        run_case("three above",        11,   8,   0,   0,   -1,   64'h87_89ac,               6,    6);
+        run_case("dead comparator",    7,    8,   0,   1,   -1,   64'h7f_3b68,               6,    6);
+        run_case("dead at 0",          0,    8,   0,   1,   -1,   64'h0_c841,                5,    5);
+        run_case("dead at 15",         15,   8,   0,   1,   -1,   64'hf_37be,                5,    5);
+        run_case("missed done",        5,    8,   0,   0,   2,    64'h6576,                  4,    4);
+        run_case("probe above",        6,    12,  3,   0,   -1,   64'hcb_dcba_57,            8,    8);
+        run_case("probe below",        9,    3,   3,   0,   -1,   64'h3_4234_5d8a,           9,    9);
+        run_case("probe past range",   13,   2,   2,   0,   -1,   64'h2_3201_59ce,           9,    9);
+        run_case("probe at 15",        3,    15,  3,   0,   -1,   64'hfe_fb72_4,             7,    7);
+        run_case("probes all fall",    6,    6,   3,   0,   -1,   64'h6e_2a57,               6,    6);
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;

@@ -64,14 +64,15 @@ A run ends with one line:
 
 ## Use in the logic bench
 
-benches/logic.py runs tests/logic/logic_tb.sv, which places coorec_model in a testbench of its own, and the Icarus reset test tests/logic/reset_tb.sv on the RTL alone. The logic testbench writes its tables into the run folder and loads them with the model's `load` task, starts each search from the settled level with `restart`, and sets `undecided_fire` to N so that the Nth fire pulse after rst_n rises ends with up decided but done low. The expected codes are worked out from each table's levels by the search sequence of the Coorec architecture, not from the RTL, and that working is itself checked against the sequences the architecture states (b-1 giving b, b+1, b-1, b with locked at the fourth falling edge, and the range edges).
+benches/logic.py runs tests/logic/logic_tb.sv, which places coorec_model in a testbench of its own, and the Icarus reset test tests/logic/reset_tb.sv on the RTL alone. The logic testbench writes its tables into the run folder and loads them with the model's `load` task, starts each search from the settled level with `restart`, and sets `undecided_fire` to N so that the Nth fire pulse after rst_n rises ends with up decided but done low. The expected codes are worked out from each table's levels by the search sequence of doc/logic.rst, not from the RTL, and that working is itself checked against the sequences stated there (b-1 giving b, b+1, b-1, b with locked at the fourth falling edge, the range edges and the probes).
 
-| Case | Searches |
-|---|---|
-| one peak, at every code, from every start code (tau 150 ns, droop 0.1 mV/us, offset 0.3 mV) | 256 |
-| flat output with +0.3 mV and -0.3 mV of offset, two steps, two peaks, from every start code | 64 |
-| one done missing, in each clock before the lock, from six peak and start pairs | 27 |
-| rst_n low in the middle of a search (low phase, high phase before and after the decision, after the lock), each followed by a fresh search | 10 |
-| 24 clocks of hold after the lock, at code 0, 15 and mid-range, and after a missing done | 5 |
+| Case |
+|---|
+| one peak, at every code, from every start code (tau 150 ns, droop 0.1 mV/us, offset 0.3 mV) |
+| flat output with +0.3 mV and -0.3 mV of offset, two steps, two peaks, from every start code |
+| flat tails of transistor tables at tt, ss_cold and ff_hot, from every start code, so that the search probes |
+| one done missing, in each clock before the lock, also in each clock of a probing search |
+| rst_n low in the middle of a search, also between two probes, each followed by a fresh search |
+| 24 clocks of hold after the lock, at code 0, 15 and mid-range, and after a missing done |
 
 At every search the code and locked are compared 100 ns after each falling edge, the number of comparisons before the lock is counted, and while locked fire must stay low, neither sampler may track in either clock phase and hold_now may only droop. The reset state (code equal to code_init, locked low, both samplers tracking, fire low) is checked each time rst_n falls. The reset test asserts rst_n with every input unknown, or at each level of clk, up, done and ready for code_init of 0, 5, 10 and 15, releases it in the high phase and counts each output found unknown or floating in any of its samples. They are taken in reset once the inputs are known, and then 100 ns after every clock edge for six clocks.
