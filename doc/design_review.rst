@@ -298,3 +298,37 @@ budgets were revised from it.
        whole draw from vstore.
      - harvest (settle_ns), search (p_store_uw), comparator offset runs at tt
      - settle_ns row at 400 ns and the power row on the whole draw are in place; the search at tt with the comparator shifted by plus and minus 14.3 mV (3 sigma of 4.77 mV) locked on the best code in both signs (comparator design notes)
+
+Found by the model bench
+------------------------
+
+These cases came from the model bench's own runs, not from a review. The probe step changes the
+search sequence of the plan, and that change has not yet had a review by anyone outside its design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 22 20 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - M1
+     - Far from the peak the output is flat to within 0.1 to 2 mV, so a search started there reads
+       its first step and its jump back as falls and locks at its start code (2.2% of the best
+       output at ff_hot, 0.18% at ss_cold, pad 1.2 pF).
+     - serious
+     - A search that has seen no rise probes 4, 8 and 12 codes from its start before it locks
+       (search logic, Probe).
+     - model bench, rows model_settle and model_ratio; logic bench and the RTL self-check
+     - see the README's table; the tail at tt is not flat but carries bumps of about 2 mV that
+       read as rises, so those searches lock on a bump and do not probe
+   * - M2
+     - Staircase levels still move by 1% to 8% over the last 400 ns of a 1.5 us hold, because the
+       negative rail and the stage outputs settle with time constants of 0.6 to 3 us.
+     - serious
+     - Every level still moving runs on at its own code until it rests, at most eight rounds.
+     - model bench
+     - about 40 processor minutes a corner (doc/cpu.rst)

@@ -179,6 +179,39 @@ cells and 636 transistors. Counts are of the MOS lines of the transistor
 netlist over all instances. The eight flip-flops carried 224 of them, and a
 script that maps with ``map`` instead of ``amap`` gave 650.
 
+OpenROAD flow
+-------------
+
+flow/run.sh runs the stock ORFS flow (sky130hd) on the RTL with flow/config.mk and
+flow/search_logic.sdc, in build/flow under make and in its own folder as the flow bench. The flow
+repairs timing at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners together, with
+a hold margin of 0.1 ns. Clock tree repair is skipped and flow/post_cts.tcl repairs timing after
+the tree against the constraints read again, as the kit's closing notes require. The script then
+loads the routed design once a corner and reports the worst setup and hold slack with the 5% derate
+of the SDC, and counts as violations the detailed router's violations, antenna violations and the
+final report's slew, capacitance, fanout, setup and hold violations. A count that cannot be read
+fails the script.
+
+The die is 50 um by 50 um. Only drive-1 cells are allowed and the ports are left unbuffered,
+because they face blocks of the same IP. The clock tree is named through CTS_ARGS, because the
+tree builder crashed (signal 11) when it split the flip-flops from the gates of fire and
+sample_now by itself. ABC reads the clock period in picoseconds (ABC_CLOCK_PERIOD_IN_PS).
+
+=========================================  ==================================================
+Constraint                                 Reason
+=========================================  ==================================================
+clk period 1000 ns, 1 ns edges at the pin  the product's clock; 5 ns edges broke max slew
+up, done, ready at most 100 ns after rise  the comparator decides within 50 ns (decide_time)
+code, locked 400 ns before the next rise   vout settles before hold_now samples it
+sample_best 300 ns before the fall         hold_best tracks long enough
+fire, sample_now within 10 ns of clk       the comparator's timing counts from clk at the pin
+code_init without a hold check             it changes only while rst_n holds the logic
+=========================================  ==================================================
+
+Setup slack is set by the 10 ns limit on fire and sample_now; the data paths have 96 to 98 ns to
+spare. make builds build/netlist/search_logic.spice from the routed netlist, with the flow's clock
+tree and repair buffers. Tap and fill cells hold no devices and are left out.
+
 Checks
 ------
 

@@ -16,7 +16,7 @@ set_input_transition 1 [get_ports clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [all_inputs -no_clocks]
 set_load 0.015 [all_outputs]
 
-# comparator decision, at most 80 ns after the rising edge at ss_cold, held until the next one
+# comparator decision, at most 50 ns after the rising edge (decide_time), held until the next one
 set_input_delay -clock clk -max 100 [get_ports {up done ready}]
 set_input_delay -clock clk -min 0 [get_ports {up done ready}]
 
