@@ -76,24 +76,23 @@ seconds with parallel capacitors joined, and 134 seconds with the bank's switch 
 well (scratch copies of one staircase deck, run one after another). With the extracted rectifier
 and the schematic bank it took 114 seconds.
 
-The logic is most of the whole-circuit cost. It holds 640 of the netlist's transistors (89 cells,
-8 flip-flops), against about 150 devices in the analog blocks, and its cost per Newton iteration
-is about 2.5 ms. A larger maximum step gains little, because the step is limited by the
+The logic is most of the whole-circuit cost. When these costs were taken it held 640 of the
+netlist's transistors (89 cells, 8 flip-flops), against about 150 devices in the analog blocks,
+and its cost per Newton iteration was about 2.5 ms. The routed logic with the probe step now holds
+930 (163 cells, 9 flip-flops). A larger maximum step gains little, because the step is limited by the
 truncation error, not by the maximum. The idle comparator also forces short steps: in the
 leakage deck it took 37 of 92 CPU seconds for 8 us with no RF.
 
 Benches
 -------
 
-The times below are from the clean-clone run of ``.ci/run`` of commit 01f7663 on 2026-12-25,
-with the rectifier and the cap bank extracted, an empty HOME and no other runs on the machine,
-read by ``python3 tools/cpu_times.py build/signoff/coorec`` in the clone. Wall minutes run from
-the first to the last file of each run folder. Processor minutes are the sums of
-cpu_seconds.txt, in which the command benches (harvest, search, leakage) record each ngspice
-run's processor time; the deck benches that signoff runs itself (rail, decide, offset, bank)
-record none, and their one ngspice run's wall time stands in for it, an upper bound, since
-signoff ran up to eight benches at once and each of the harvest and search benches runs up to
-six settling runs side by side.
+The times below are from the clean-clone run of ``.ci/run`` of commit 263d223 on 2026-12-25,
+with the rectifier and the cap bank extracted, the routed logic of 930 transistors, an empty HOME
+and no other runs on the machine, read by ``python3 tools/cpu_times.py build/signoff/coorec`` in
+the clone. Wall minutes run from the first to the last file of each run folder. Processor minutes
+are the sums of cpu_seconds.txt, in which the command benches (harvest, search, leakage, model)
+record each ngspice run's processor time; the deck benches that signoff runs itself (rail, decide,
+offset, bank) record none, and neither do the logic and flow benches, which run no ngspice.
 
 .. list-table:: Wall minutes (processor minutes)
    :header-rows: 1
@@ -103,47 +102,64 @@ six settling runs side by side.
      - ss_cold
      - ff_hot
    * - harvest, -15 dBm
-     - 15.6 (21.8), failed after 10 settling rounds
-     - 12.6 (15.3), failed after 10 settling rounds
-     - 16.5 (16.4)
+     - 15.1 (21.2), failed after 10 settling rounds
+     - 11.9 (14.7), failed after 10 settling rounds
+     - 16.4 (16.1)
    * - harvest, -5 dBm
-     - 9.2 (9.6)
-     - 11.6 (12.2)
-     - 8.9 (9.3)
+     - 8.8 (8.9)
+     - 10.7 (11.3)
+     - 8.1 (8.4)
    * - harvest, -20 dBm
-     - 3.9 (2.2), no code started
-     - 5.0 (2.5), no code started
-     - 14.8 (29.5)
+     - 4.3 (2.2), no code started
+     - 4.3 (2.3), no code started
+     - 14.6 (22.1)
    * - search (settling, then the whole circuit)
-     - 12.5 (13.4), failed in the settling
-     - 12.4 (15.4), failed in the settling
-     - 43.2 (31.3)
+     - 11.9 (12.6), failed in the settling
+     - 12.0 (14.9), failed in the settling
+     - 58.7 (41.5)
+   * - model
+     - 20.3 (44.1)
+     - 16.4 (25.7)
+     - 18.8 (36.4)
    * - rail (25 ps)
-     - 7.0
-     - 6.5
-     - 7.1
+     - 11.4
+     - 10.7
+     - 10.5
    * - decide
-     - 3.0
-     - 3.4
-     - 2.6
+     - 5.5
+     - 6.2
+     - 4.0
    * - leakage
-     - 5.9 (5.6)
-     - 7.8 (7.8)
-     - 7.7 (7.8)
+     - 5.0 (5.3)
+     - 5.4 (5.2)
+     - 5.1 (4.9)
    * - offset, 30 samples
-     - 0.6 to 1.6 a sample
+     - 0.6 to 1.0 a sample
      -
      -
    * - bank
      - under 0.1
      - under 0.1
      - under 0.1
+   * - logic (no corner)
+     - 0.8
+     -
+     -
+   * - flow (no corner)
+     - 2.6
+     -
+     -
 
-The whole run took 44.0 minutes (2641 s): the spec check of signoff/coorec.toml 43.3 minutes
-(2596 s), and the build, the layouts, their extraction, the unit tests and the runs of
-signoff/rectifier.toml and signoff/cap_bank.toml 45 s together. The fault
-body_to_ground took 3 s, because pce_m5 already fails without it. The recorded ngspice processor
-time is 200.0 minutes in the spec check.
+The whole run took 85.3 minutes (5116 s): the spec check of signoff/coorec.toml 58.8 minutes
+(3528 s), then its faults 24.9 minutes (1491 s), of which the model bench's rerun at three corners
+for bank_bits_reversed is most, and the build, the flow, the layouts, their extraction, the unit
+tests and the runs of signoff/rectifier.toml and signoff/cap_bank.toml about 1.6 minutes
+together. The recorded ngspice processor time is 297.7 minutes in the spec check.
+
+The model bench's cost is the settling of its 48 staircase levels (doc/model.rst), of which 30
+to 88 ngspice runs go to levels that still move after their 800 ns step. The search at ff_hot
+took 41.5 processor minutes against 31.3 in the run of 01f7663, because the routed logic with the
+probe step has 930 transistors against 636, and it sets the length of the spec check.
 
 The schematic run of commit 36d6671, before the layout, took 31 minutes, with the search at tt
 as its long pole (28.2 minutes). On the extracted netlists the searches at tt and ss_cold stop

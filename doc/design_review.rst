@@ -74,7 +74,8 @@ First review
      - serious
      - Staircases at pad 0.8, 1.0 and 1.2 pF, agreement checked at 0.9 and 1.1 pF.
      - model bench, rows model_table and model_agreement
-     - not built yet (the model comes later; listed in signoff/pending)
+     - model_table 18.94%, 23.38% and 1.63%, model_agreement 18.94%, 12.22% and 1.63% at tt,
+       ss_cold and ff_hot in the clean-clone run of 263d223; within 6% near the peak at tt; listed
    * - R9
      - The whole-circuit run exceeds its CPU budget.
      - serious
@@ -323,8 +324,9 @@ search sequence of the plan, and that change has not yet had a review by anyone 
      - A search that has seen no rise probes 4, 8 and 12 codes from its start before it locks
        (search logic, Probe).
      - model bench, rows model_settle and model_ratio; logic bench and the RTL self-check
-     - see the README's table; the tail at tt is not flat but carries bumps of about 2 mV that
-       read as rises, so those searches lock on a bump and do not probe
+     - model_ratio 100% at ss_cold and 99.63% at ff_hot, 2.04% at tt in the clean-clone run of
+       263d223; the tail at tt is not flat but carries bumps of about 2 mV that read as rises, so
+       those searches lock on a bump and do not probe; listed
    * - M2
      - Staircase levels still move by 1% to 8% over the last 400 ns of a 1.5 us hold, because the
        negative rail and the stage outputs settle with time constants of 0.6 to 3 us.

@@ -63,3 +63,93 @@ hill-climb the worst output ratio was 2.2% at ff_hot and 0.18% at ss_cold (scrat
 above), against the row's 90%. The same runs with the comparator offset at plus three sigma walked
 through the tails and found the peak, but took up to 30 clocks, while at minus three sigma every
 search from a tail locked at its start.
+
+Results
+-------
+
+The figures below are from the model bench in the clean-clone run of commit 263d223 on
+2026-12-25 (the README's run). The transistor parts are on the extracted rectifier and bank.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - settle_clocks (model_settle, at most 24)
+     - 11
+     - 12
+     - 16
+   * - vout_ratio_pct (model_ratio, at least 90)
+     - 2.04
+     - 100
+     - 99.63
+   * - vout_error_pct (model_agreement, at most 10)
+     - 18.94
+     - 12.22
+     - 1.63
+   * - table_error_pct (model_table, at most 10)
+     - 18.94
+     - 23.38
+     - 1.63
+   * - tau_ns
+     - 492.5
+     - 318.8
+     - 215.6
+   * - samplers' halving, droop (mV/us)
+     - 0.4986, -0.011
+     - 0.5006, -0.013
+     - 0.5004, 0.021
+   * - comparator trip, nominal (mV at its inputs)
+     - 0.029
+     - 0.093
+     - 0.149
+   * - offset searches at plus and minus 3 sigma: worst clocks, worst ratio (%)
+     - 27, 68.4
+     - 30, 0.18
+     - 23, 93.1
+   * - processor minutes (wall minutes)
+     - 44.1 (20.3)
+     - 25.7 (16.4)
+     - 36.4 (18.8)
+
+Near the peak the model agrees with the transistors within 6% at tt, 10% at ss_cold and 1.6% at
+ff_hot. The larger errors come from two places. At tt the searches from starts beyond the peak at
+pad 0.9 and 1.1 pF lock on a bump of the tail (codes 13 and 14, 8 to 10 mV), and there the
+model's level, read from the other pads at the same total capacitance, is 17% to 19% high. At
+ss_cold the output at pad 1.1 pF and code 0 is 0.0645 V against the table's 0.0795 V at the same
+total capacitance, so at low levels the output is not a function of the total capacitance alone.
+A likely cause, not checked by a run, is that the pads load each leg to vss while the bank sits
+across the legs, and the two are equivalent only while the legs swing exactly in antiphase.
+
+With the fault bank_bits_reversed (bits 0 and 3 swapped) the same run's fault runs gave
+model_ratio 2.08%, 0.28% and 26.0% at tt, ss_cold and ff_hot. signoff counts no catch, because the
+row already fails at tt without the fault (signoff/pending).
+
+Record over the pad range
+-------------------------
+
+``make model-record MODEL_RUN=build/signoff/coorec/spec/model`` runs the model from every start
+code at pad 0.80 to 1.20 pF in 0.02 pF steps on the tables of one model bench run. On the tables of
+the run above (336 searches a corner with the table's offset, 672 at plus and minus 3 sigma) it
+gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Table offset: worst clocks, worst ratio, searches missing 24 clocks or 90%
+     - Plus and minus 3 sigma: worst clocks, worst ratio, misses
+   * - tt
+     - 14, 2.0%, 49
+     - 27, 68.4%, 46
+   * - ss_cold
+     - 13, 0.4%, 11
+     - 30, 0.1%, 201
+   * - ff_hot
+     - 17, 99.6%, 0
+     - 23, 8.9%, 1
+
+Between the table's pads the searches at ss_cold also miss: at some pads the tail beyond the peak
+carries steps that read as rises, as at tt.

@@ -20,6 +20,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from measure import read_table  # noqa: E402
+from search import SHARES  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -41,8 +42,8 @@ def corner_of(folder):
 def harvest_plot(run, out):
     points = {corner: [] for corner in CORNERS}
     for folder in sorted((run / "spec" / "harvest").glob("*")):
-        match = re.search(r"prf_dbm=(-?[0-9.]+)", folder.name)
-        load = re.search(r"rload=([0-9.]+)", folder.name)
+        match = re.search(r"prf_dbm[=_](-?[0-9.]+)", folder.name)
+        load = re.search(r"rload[=_]([0-9.]+)", folder.name)
         corner = corner_of(folder)
         values = figures(folder)
         if not (match and load and corner):
@@ -107,7 +108,8 @@ def search_plot(run, out):
         if not path.is_file():
             print(f"no search run at {corner}", file=sys.stderr)
             continue
-        names = ["v(vout)", "v(clk)"] + [f"v(code{bit})" for bit in range(4)] + ["v(locked)"]
+        names = (["v(vout)", "v(clk)", "v(vstore)", "v(supply)", "v(xdut.done)", "v(locked)"]
+                 + [f"v(code{bit})" for bit in range(4)] + [f"i(v.xdut.vshare_{block})" for block in SHARES])
         table = read_table(path, names)
         t = table["t"] * 1e6
         vdd = float(np.max(table["v(clk)"]))

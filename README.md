@@ -14,13 +14,13 @@ Coorec is an 800 MHz RF energy-harvesting rectifier IP for battery-free sensor t
                                                  |    +--- sample_best, sample_now, fire -+
 ```
 
-The rectifier and cap_bank are drawn in Magic (layout/) and every bench simulates their extracted netlists, with the RF route resistance and the pocket junctions added (doc/extraction.rst). The sample-and-hold, the comparator and the logic are schematic.
+The rectifier and cap_bank are drawn in Magic (layout/) and every bench simulates their extracted netlists, with the RF route resistance and the pocket junctions added (doc/extraction.rst). The sample-and-hold and the comparator are schematic, and the logic's transistor netlist is made from the routed netlist of the stock OpenROAD flow (doc/logic.rst). A real-number SystemVerilog model (model/, doc/model.rst) runs the unchanged search logic on tables that its bench takes from transistor runs at each corner. The datasheet is doc/datasheet.rst.
 
 ![rectifier layout](doc/layout_rectifier.png) ![cap bank layout](doc/layout_cap_bank.png)
 
 ## Results
 
-The table is signoff's table of the clean-clone run of `.ci/run` on 2026-12-25 (commit 01f7663), with an empty HOME and nothing else on the machine. The whole run took 44.0 minutes (2641 s): the spec check of signoff/coorec.toml 43.3 minutes, whose long pole is the whole-circuit search at ff_hot (43.2 minutes), and signoff/rectifier.toml and signoff/cap_bank.toml under a minute each. It ended with exit 0: SIGNOFF PASS for rectifier and cap_bank (DRC, LVS, extraction, their own rows and the fault layout_via), and SIGNOFF OPEN for coorec, where every failing item stands in signoff/pending. The rectifier and the cap bank are simulated from their extracted netlists with route resistance and pocket junctions (doc/extraction.rst); signoff writes "met" and "missed" for a row whose benches use only drawn blocks, and "on the schematic" where the sample-and-hold, the comparator or the logic take part, which stay schematic. Every figure is at a 50 ps maximum step (the rail at 25 ps); the step's error is measured on the schematic only (time_step in signoff/pending). signoff marks a row "not measured" when any corner gave no figure: at tt the harvest and search settling of code 6 stopped after ten rounds (0.3022 and 0.3066 V), which takes the tt rows of both benches with it, and the model, logic bench and flow are not built.
+The table is signoff's table of the clean-clone run of `.ci/run` on 2026-12-25 (commit 263d223), with an empty HOME and nothing else on the machine. The whole run took 85.3 minutes (5116 s): the spec check of signoff/coorec.toml 58.8 minutes, whose long pole is the whole-circuit search at ff_hot (58.7 minutes), then its faults 24.9 minutes, and signoff/rectifier.toml and signoff/cap_bank.toml under a minute each. It gave SIGNOFF PASS for rectifier and cap_bank (DRC, LVS, extraction, their own rows and the fault layout_via). For coorec every failing row stood in signoff/pending, but the run ended with SIGNOFF FAIL (exit 2), because the fault bank_bits_reversed was not listed: model_ratio fails at tt without it, so signoff counts no catch. The fault now stands in signoff/pending as a listed miss, and nothing else changed. The rectifier and the cap bank are simulated from their extracted netlists with route resistance and pocket junctions (doc/extraction.rst); signoff writes "met" and "missed" for a row whose benches use only drawn blocks, and "on the schematic" where the sample-and-hold, the comparator or the logic take part, which stay schematic (the logic's netlist comes from its routed layout). The model rows are the real-number model's, on tables from the extracted rectifier and bank (doc/model.rst). Every figure is at a 50 ps maximum step (the rail at 25 ps); the step's error is measured on the schematic only (time_step in signoff/pending). signoff marks a row "not measured" when any corner gave no figure: at tt the harvest and search settling of code 6 stopped after ten rounds (0.3022 and 0.3066 V), which takes the tt rows of both benches with it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -34,14 +34,14 @@ The table is signoff's table of the clean-clone run of `.ci/run` on 2026-12-25 (
 | output at -20 dBm into 100 kohm | at least 0.25 |  | V |  |  |  | not measured (stretch) |
 | current into the output held at 1.0 V with RF removed, at 85 C | at most 200 | 1.6792 | nA | ff_hot temp=85 | 0.7682 | 1.6792 | met on the schematic |
 | untrimmed comparator offset sigma at 0.5 V common mode, schematic mismatch | at most 8 | 4.7698 | mV | tt, sigma of 30 samples | 4.7698 | 4.7698 | met on the schematic |
-| model, pad capacitance 20% high and 20% low, clocks until the search holds, worst start code | at most 24 |  | clocks |  |  |  | not measured |
-| model, output at the held code over the best output of an exhaustive sweep, pad 20% high and low | at least 90 |  | % |  |  |  | not measured |
-| model output against the extracted transistors at -15 dBm, with pad capacitance between the model's table points, at the codes that the model holds there | at most 10 |  | % |  |  |  | not measured |
-| self-checking bench of the search logic around the model | at most 0 |  | checks |  |  |  | not measured |
-| Icarus reset test, outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
-| routing and DRC violations after the stock OpenROAD flow | at most 0 |  | violations |  |  |  | not measured |
-| worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| model, pad capacitance 20% high and 20% low, clocks until the search holds, worst start code | at most 24 | 16 | clocks | ff_hot | 11 | 16 | met on the schematic |
+| model, output at the held code over the best output of an exhaustive sweep, pad 20% high and low | at least 90 | 2.0446 | % | tt | 2.0446 | 100 | missed on the schematic |
+| model output against the extracted transistors at -15 dBm, with pad capacitance between the model's table points, at the codes that the model holds there | at most 10 | 18.943 | % | tt | 1.6347 | 18.943 | missed on the schematic |
+| self-checking bench of the search logic around the model | at most 0 | 0 | checks | tt | 0 | 0 | met on the schematic |
+| Icarus reset test, outputs unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met on the schematic |
+| routing and DRC violations after the stock OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met on the schematic |
+| worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 8.0279 | ns | tt | 8.0279 | 8.0279 | met on the schematic |
+| worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.2241 | ns | tt | 0.2241 | 0.2241 | met on the schematic |
 | comparator decision after firing, 9 mV step at vout from 0.2 V to 1.2 V | at most 50 | 32.864 | ns | ss_cold | 4.382 | 32.864 | met on the schematic |
 | magnitude of the mean offset referred to vout with both samplers in place | at most 3 | 1.6875 | mV | ff_hot | 0.5625 | 1.6875 | met on the schematic |
 | clocks of the search in which the logic saw no done | at most 0 |  | clocks |  |  |  | not measured |
@@ -49,7 +49,7 @@ The table is signoff's table of the clean-clone run of `.ci/run` on 2026-12-25 (
 | negative rail of the pmos gate bias, settled from 0 V at -15 dBm with its real load | at most -1 |  | V |  |  |  | not measured |
 | time after a one-code step toward and away from the best code until vout stays within 2 mV of its settled level | at most 400 |  | ns |  |  |  | not measured |
 | time from 0 V on every rectifier node to 90% of the settled output at the best code | at most 50 |  | us |  |  |  | not measured |
-| model table against transistor runs at pad 0.9 and 1.1 pF | at most 10 |  | % |  |  |  | not measured |
+| model table against transistor runs at pad 0.9 and 1.1 pF | at most 10 | 23.38 | % | ss_cold | 1.6347 | 23.38 | missed on the schematic |
 | bank capacitance across the legs, code 15 less code 0, at 800 MHz | at least 300 | 301.16 | fF | ff_hot | 301.16 | 417.89 | met |
 | mean bank step across the legs | at least 20, at most 25 | 27.859 | fF | ss_cold | 20.078 | 27.859 | missed |
 | largest distance of a bank step from the mean step | at most 0.5 | 0.33554 | LSB | ff_hot | 0.29705 | 0.33554 | met |
@@ -65,11 +65,15 @@ Figures at each corner in that run (read from the run folders):
 | harvest at -20 dBm: vout | no code started (staircase at most 0.024 V) | no code started (at most 0.008 V) | 0.091 V (best code 5) |
 | search: codes at the five falling edges, vout | none (settling failed) | none (settling failed) | 5 6 4 5 5 from 4, 0.580 V |
 | search: code_error, undecided_clocks | none | none | 0, 0 |
-| search: storage power, and its shares (rectifier, bank, samplers, comparator, logic) | none | none | 11.58 uW (4.16, 1.43, 2.12, 1.83, 2.03 uW) |
+| search: storage power, and its shares (rectifier, bank, samplers, comparator, logic) | none | none | 12.03 uW (4.16, 1.43, 2.12, 1.84, 2.48 uW) |
 | rail: vneg | not settled (-0.098 V at 12 us) | +0.084 V | -0.287 V |
 | leakage: current into vout with the RF stopped, 85 C | 1.05 nA | 0.77 nA | 1.68 nA |
 | rectifier alone (signoff/rectifier.toml): current into vout held at 1.0 V with the RF removed, 85 C | 1.05 nA | 0.77 nA | 1.67 nA |
 | bank: range, mean step, step error, lowest parallel resistance | 357.1 fF, 23.81 fF, 0.317 LSB, 38.0 kohm | 417.9 fF, 27.86 fF, 0.297 LSB, 28.5 kohm | 301.2 fF, 20.08 fF, 0.336 LSB, 47.6 kohm |
+| model: settle_clocks, vout_ratio_pct, vout_error_pct, table_error_pct | 11, 2.04%, 18.94%, 18.94% | 12, 100%, 12.22%, 23.38% | 16, 99.63%, 1.63%, 1.63% |
+| model: searches at plus and minus 3 sigma of comparator offset, worst clocks and ratio | 27, 68.4% | 30, 0.18% | 23, 93.1% |
+| logic bench, reset test (no corner) | 0 failures, 0 unknown outputs | | |
+| OpenROAD flow of the logic (slow and fast corners, 5% derate) | 0 violations, setup slack 8.028 ns, hold slack 0.224 ns | | |
 | drawn area (signoff) | rectifier 103,187 um2 | cap_bank 32,813 um2 | |
 
 The schematic figures of the clean-clone run of commit 36d6671, before the layout, are kept in the design notes; at tt they were 0.533 V for vout_m15, 0.595 V for function_tt and 4.66 uW of search power.
@@ -84,10 +88,12 @@ The schematic figures of the clean-clone run of commit 36d6671, before the layou
     make offset-search  # search at tt with the comparator offset at plus and minus 3 sigma (outside CI)
     make crossings      # each block's shortest bench at the crossings of the ranges (outside CI; CROSSINGS=, CROSSING_BENCHES= to choose)
     make startup        # harvest at -15 dBm with a 50 us start-up run from 0 V at every corner (outside CI)
+    make model-record   # model searches over pad 0.80 to 1.20 pF in 0.02 pF steps from a model bench run (MODEL_RUN=)
+    make plots          # the datasheet's plots in doc/ from a signoff run of coorec (SIGNOFF_RUN=; needs matplotlib)
 
 `make test` is what CI runs (`.ci/run`, which installs its packages first).
 
-The project needs `signoff`, the sign-off command installed on the build machines, together with ngspice, xschem, Magic, Yosys and Icarus Verilog and the SKY130 PDK under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item stands in signoff/pending with its reason.
+The project needs `signoff`, the sign-off command installed on the build machines, together with ngspice, xschem, Magic, Yosys, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, KLayout and the SKY130 PDK under `PDK_ROOT`. The plot script alone needs matplotlib, which CI does not install. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item stands in signoff/pending with its reason.
 
 ## Files
 
@@ -96,9 +102,11 @@ The project needs `signoff`, the sign-off command installed on the build machine
 | xschem/ | leaf schematics: rectifier (with rectifier_stage and negative_rail), cap_bank, sample_hold, comparator |
 | layout/ | Magic Tcl of the rectifier and the cap bank, the script that adds route resistance and pocket junctions to their extraction, the route resistance script, and their tests |
 | rtl/ | search_logic.sv and its Yosys script |
+| model/ | coorec_model.sv, the real-number model around the search logic, and its reference |
+| flow/ | the OpenROAD flow configuration, constraints and run script of the search logic |
 | spice/ | coorec.spice, the level that joins the blocks |
 | benches/ | ngspice decks, bench scripts and their tests |
-| tools/ | the generator of the logic's transistor netlist, cpu_times.py, which reads the wall and processor time of each run of a signoff run for the CPU page, and layout_png.py, which draws the layout pictures |
+| tools/ | the generator of the logic's transistor netlist, cpu_times.py, which reads the wall and processor time of each run of a signoff run for the CPU page, layout_png.py, which draws the layout pictures, and datasheet_plots.py, which draws the datasheet's plots |
 | signoff/ | the sign-off configurations (coorec.toml for the whole IP, rectifier.toml and cap_bank.toml for the drawn blocks, which take their corners from drawn/corners.toml), the copy of the locked rows, the pending list |
-| doc/ | datasheet notes, design review, design notes, CPU times |
-| tests/ | the logic's Icarus self-check, the pocket junction balance deck (junction/), test inputs (cases/) and planted faults (faults/: body_to_ground, layout_via) |
+| doc/ | datasheet, model, logic and layout references, design review, design notes, CPU times |
+| tests/ | the logic's Icarus self-check (rtl/), the logic bench's testbench and the Icarus reset test (logic/), the pocket junction balance deck (junction/), test inputs (cases/) and planted faults (faults/: body_to_ground, layout_via, bank_bits_reversed, logic_reversal) |
