@@ -151,5 +151,6 @@ gave:
      - 17, 99.6%, 0
      - 23, 8.9%, 1
 
-Between the table's pads the searches at ss_cold also miss: at some pads the tail beyond the peak
-carries steps that read as rises, as at tt.
+Between the table's pads the searches at ss_cold miss in two ways. Four lock one code beside the
+peak at 87% of the best output, and seven take a probe that beats the start by a fraction of a
+millivolt on the tail (0.8 mV against 0.3 mV) and climb on the tail from there.
