@@ -154,7 +154,8 @@ The whole run took 85.3 minutes (5116 s): the spec check of signoff/coorec.toml 
 (3528 s), then its faults 24.9 minutes (1491 s), of which the model bench's rerun at three corners
 for bank_bits_reversed is most, and the build, the flow, the layouts, their extraction, the unit
 tests and the runs of signoff/rectifier.toml and signoff/cap_bank.toml about 1.6 minutes
-together. The recorded ngspice processor time is 297.7 minutes in the spec check.
+together. The recorded ngspice processor time is 297.7 minutes in the spec check. The clean-clone run of
+339aad7, which changed only the pending list and documents, took 85.6 minutes (5134 s).
 
 The model bench's cost is the settling of its 48 staircase levels (doc/model.rst), of which 30
 to 88 ngspice runs go to levels that still move after their 800 ns step. The search at ff_hot

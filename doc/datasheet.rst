@@ -128,6 +128,9 @@ holds the searches' figures at every corner.
 Curves
 ------
 
+The plots are drawn by tools/datasheet_plots.py (``make plots``) from the run folders of the
+clean-clone run of commit 339aad7, whose table of rows equals that of the run of 263d223.
+
 .. image:: datasheet_harvest.png
 
 Settled output and efficiency against available input power, from the harvest bench in the run

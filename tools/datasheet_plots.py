@@ -94,10 +94,10 @@ def code_plot(run, out):
         axis.grid(alpha=0.3)
     if not found:
         raise SystemExit(f"no model staircase under {run}")
-    axes[0].set_ylabel("vout 1.5 us after each step (V)")
+    axes[0].set_ylabel("settled vout (V)")
     axes[0].legend(fontsize=7)
     figure.suptitle("model bench staircases, extracted rectifier and bank, -15 dBm into 100 kohm "
-                    "(x: still moving)", fontsize=9)
+                    "(x: not settled)", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "datasheet_code.png", dpi=90)
 
