@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from harvest_post import (available_power, device_pairs, largest_stress, read_stress,  # noqa: E402
                           stress_commands)
-from measure import (MeasureError, check_supply, end_level, final_estimate, read_table,  # noqa: E402
+from measure import (MeasureError, check_supply, run_bench, end_level, final_estimate, read_table,  # noqa: E402
                      rise_time, settle_time, settled_level, settled_levels, window_mean)
 from staircase import (Staircase, from_deck, stage_nodes, staircase_parameters,  # noqa: E402
                        staircase_sources, subcircuits)
@@ -468,14 +468,15 @@ class Bench:
         return settle_time(table["t"], table["vout"], CYCLE, STEP_AT, target.low, target.high, BAND)
 
 
-def in_parallel(calls):
+def in_parallel(calls, workers=None):
     """Results of independent runs, each a key mapped to (function, arguments), run side by side.
 
-    Every run is one ngspice process of one thread; the first failure is raised once all have ended.
+    Every run is one ngspice process of one thread, at most workers at once (all by default); the
+    first failure is raised once all have ended.
     """
     if not calls:
         return {}
-    with ThreadPoolExecutor(max_workers=len(calls)) as pool:
+    with ThreadPoolExecutor(max_workers=min(workers or len(calls), len(calls))) as pool:
         futures = {key: pool.submit(function, *arguments) for key, (function, *arguments) in calls.items()}
     return {key: future.result() for key, future in futures.items()}
 
@@ -608,8 +609,4 @@ def report(settled, prf_dbm):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError) as error:
-        print(f"harvest bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "harvest bench")

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from harvest import (BENCH_NETS, PREFIXES, end_state_commands, environment_number,  # noqa: E402
                      in_parallel, port_nets, read_state, run_deck)
-from measure import MeasureError, check_supply, read_table, window_mean  # noqa: E402
+from measure import MeasureError, check_supply, read_table, run_bench, window_mean  # noqa: E402
 from staircase import stage_nodes  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -246,8 +246,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError) as error:
-        print(f"leakage bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "leakage bench")

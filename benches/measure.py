@@ -1,6 +1,7 @@
 """Waveform measurements shared by the Coorec bench scripts."""
 
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -219,3 +220,12 @@ def final_estimate(t, v, cycle, cycles, start):
     if first == 0 or second / first <= 0 or second / first >= 0.95:
         return None
     return levels[2] + second * (second / first) / (1 - second / first)
+
+
+def run_bench(main, name):
+    """Run a bench's main; a failed measurement or a missing setting exits 1 with its reason."""
+    try:
+        main()
+    except (MeasureError, KeyError) as error:
+        print(f"{name} failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -15,7 +15,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from harvest import (CYCLE, Bench, environment_number, in_parallel, neighbourhood,  # noqa: E402
                      read_measures, run_deck)
-from measure import MeasureError, check_supply, cycle_means, read_table, settled_levels  # noqa: E402
+from measure import (MeasureError, check_supply, cycle_means, read_table, run_bench,  # noqa: E402
+                     settled_levels)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -165,15 +166,6 @@ def rested_level(earlier, reading):
     return f"moved from {earlier:.4f} to {reading:.4f} V over the last {FIT * 1e9:.0f} ns of its hold"
 
 
-def bounded(calls, workers=WORKERS):
-    """Results of independent runs, as in_parallel, with at most workers ngspice runs at once."""
-    if not calls:
-        return {}
-    with ThreadPoolExecutor(max_workers=min(workers, len(calls))) as pool:
-        futures = {key: pool.submit(function, *arguments) for key, (function, *arguments) in calls.items()}
-    return {key: future.result() for key, future in futures.items()}
-
-
 def settle_rounds(jobs):
     """Each job (bench, code, state, reason) runs on until its level rests, at most ROUNDS rounds.
 
@@ -184,8 +176,8 @@ def settle_rounds(jobs):
     for round_ in range(ROUNDS):
         if not moving:
             break
-        runs = bounded({key: (jobs[key][0].run_on, jobs[key][1], results[key][1], f"code{jobs[key][1]}_on{round_}")
-                        for key in moving})
+        runs = in_parallel({key: (jobs[key][0].run_on, jobs[key][1], results[key][1], f"code{jobs[key][1]}_on{round_}")
+                            for key in moving}, WORKERS)
         for key, (level, state, reason) in runs.items():
             results[key] = (level, state, reason)
         moving = {key for key in moving if results[key][2]}
@@ -225,20 +217,18 @@ def time_constant_of(sweeps):
 
 # bank capacitance across the legs at 800 MHz, code by code
 
+def bench_deck(path, header, netlist, vdd, includes=()):
+    """A deck bench of the project as a deck of its own, on the run's models and netlist."""
+    title, body = (ROOT / "benches" / path).read_text().split("\n", 1)
+    lines = "".join(f".include {include}\n" for include in (header, netlist, *includes))
+    return (f"model {title}\n{lines}.param vdd={vdd:g}\n"
+            + body.replace(".control\n", ".control\nset num_threads=1\n", 1))
+
+
 def bank_capacitance(folder, header, netlist, vdd):
-    body = (Path(ROOT / "benches" / "bank_ac.sp").read_text().split("\n", 1)[1])
-    body = body.split(".control", 1)[0]
-    deck = (f"model bank: capacitance across the legs by code\n.include {header}\n.include {netlist}\n"
-            f".param vdd={vdd:g}\n" + body
-            + ".control\nset num_threads=1\nsave rfp rfn drive_p drive_n\nlet k = 0\nwhile k < 16\n"
-            "  alterparam code = $&k\n  reset\n  ac lin 1 800meg 800meg\n"
-            "  let current = (v(drive_p) - v(rfp)) / 50\n"
-            "  let admittance = current / (v(rfp) - v(rfn))\n"
-            "  let cap_ff = imag(admittance) / (2 * pi * 800e6) * 1e15\n"
-            "  echo \"bank code $&k cap $&cap_ff\"\n  destroy\n  let k = k + 1\nend\n.endc\n.end\n")
-    log = run_deck(deck, "bank", folder)
+    log = run_deck(bench_deck("bank_ac.sp", header, netlist, vdd), "bank", folder)
     found = {int(code): float(value)
-             for code, value in re.findall(r"^bank code (\d+) cap ([-+0-9.eE]+)", log, re.MULTILINE)}
+             for code, value in re.findall(r"^code (\d+) c ([-+0-9.eE]+) fF", log, re.MULTILINE)}
     if sorted(found) != list(range(16)):
         raise MeasureError(f"bank capacitance read for codes {sorted(found)}, not 0 to 15")
     return found
@@ -269,15 +259,11 @@ def sampler_figures(folder, header, netlist, vdd):
 
 def comparator_offset(folder, header, netlist, vdd):
     """Mean trip of the comparator behind both samplers, in mV at its inputs (now less best)."""
-    text = (ROOT / "benches" / "offset.sp").read_text()
-    title, body = text.split("\n", 1)
     # the comparator's loads are kit cells, which the analog blocks' netlist does not hold
     cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     if not cells.is_file():
         raise MeasureError(f"{cells}: no such file")
-    deck = (f"model {title}\n.include {header}\n.include {netlist}\n.include {cells}\n"
-            f".param vdd={vdd:g}\n"
-            + body.replace(".control\n", ".control\nset num_threads=1\n", 1))
+    deck = bench_deck("offset.sp", header, netlist, vdd, [cells])
     log = run_deck(deck, "offset", folder)
     found = re.findall(r"^offset_mv\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
     if not found:
@@ -516,8 +502,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "model bench")

@@ -11,7 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from harvest import Bench, run_deck, settle_best  # noqa: E402
-from measure import (MeasureError, check_supply, code_error, crossings, decode,  # noqa: E402
+from measure import (MeasureError, check_supply, code_error, run_bench, crossings, decode,  # noqa: E402
                      logic_level, read_table, search_power, value_at, window_mean)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -196,8 +196,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError) as error:
-        print(f"search bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "search bench")

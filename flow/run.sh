@@ -58,7 +58,7 @@ for found in \
     violations=$((violations + found))
 done
 
-# worst slack, one corner loaded at a time; the first session also writes the netlist with
+# worst slack, one corner loaded at a time; the slow corner's run also writes the netlist with
 # every cell, physical ones included
 for corner in slow fast; do
     log=$work/timing_$corner.log
