@@ -88,42 +88,54 @@ Every figure below is the worst over the corners tt, ss_cold and ff_hot in the c
 harvest benches run the extracted rectifier and bank with the schematic samplers and comparator
 and the routed logic. signoff/pending lists every row not met with its reason.
 
-=====================================================================================  ================  =======================================================  ===========================================
-Row                                                                                    Limit             Figure                                                   Netlist
-=====================================================================================  ================  =======================================================  ===========================================
-output at -15 dBm into 100 kohm, best code and neighbours (vout_m15)                   at least 0.5 V    0.558 V at ff_hot; tt and ss_cold not settled            extracted rectifier and bank
-efficiency at -5 dBm into 10 kohm (pce_m5)                                             at least 15%      14.84% at ff_hot (15.75% tt, 16.90% ss_cold)             extracted rectifier and bank
-output at -20 dBm into 100 kohm (stretch)                                              at least 0.25 V   0.091 V at ff_hot; no code started at tt and ss_cold     extracted rectifier and bank
-whole circuit, output once the search holds (function)                                 at least 0.5 V    0.580 V at ff_hot; tt and ss_cold not run (settling)     whole circuit, extracted rectifier and bank
-search from one code below the best, code error from the fourth clock (search_clocks)  at most 1 code    0 at ff_hot; tt and ss_cold not run                      whole circuit
-storage rail power during the search at tt (search_power)                              at most 5 uW      not run at tt; 12.03 uW at ff_hot                        whole circuit
-clocks without done (undecided)                                                        0                 0 at ff_hot; tt and ss_cold not run                      whole circuit
-reverse leakage into vout at 1.0 V, RF removed, 85 C                                   at most 200 nA    1.68 nA at ff_hot                                        extracted rectifier and bank
-largest device voltage at -5 dBm (device_stress)                                       at most 1.98 V    2.022 V at ff_hot (1.840 V tt, 1.668 V ss_cold)          extracted rectifier and bank
-negative rail at -15 dBm (neg_rail)                                                    at most -1.0 V    -0.287 V at ff_hot, +0.084 V at ss_cold, tt not settled  extracted rectifier
-settling after a one-code step (settle_time)                                           at most 400 ns    275 ns at ff_hot; tt and ss_cold not settled             extracted rectifier and bank
-start-up from 0 V to 90% (startup_time)                                                at most 50 us     0.86 us at ff_hot; tt and ss_cold not settled            extracted rectifier and bank
-comparator offset sigma, untrimmed (cmp_offset)                                        at most 8 mV      4.77 mV at tt, 30 samples                                schematic
-comparator decision time (decide_time)                                                 at most 50 ns     32.9 ns at ss_cold                                       schematic
-mean offset with both samplers (kickback_offset)                                       at most 3 mV      1.69 mV at ff_hot                                        schematic
-bank range, code 15 less code 0                                                        at least 300 fF   301.2 fF at ff_hot                                       extracted bank
-bank mean step                                                                         20 to 25 fF       27.86 fF at ss_cold (23.81 tt, 20.08 ff_hot)             extracted bank
-bank step error                                                                        at most 0.5 LSB   0.336 LSB at ff_hot                                      extracted bank
-bank parallel resistance                                                               at least 50 kohm  28.5 kohm at ss_cold (38.0 tt, 47.6 ff_hot)              extracted bank
-model, clocks until the search holds, pad 20% high and low (model_settle)              at most 24        16 at ff_hot (11 tt, 12 ss_cold)                         model
-model, held output over the best (model_ratio)                                         at least 90%      2.04% at tt (100% ss_cold, 99.63% ff_hot)                model
-model against transistors at held codes, pad 0.9 and 1.1 pF (model_agreement)          at most 10%       18.94% at tt, 12.22% ss_cold, 1.63% ff_hot               model against extracted rectifier and bank
-model table against transistors (model_table)                                          at most 10%       23.38% at ss_cold, 18.94% tt, 1.63% ff_hot               model against extracted rectifier and bank
-logic bench failures (logic_bench)                                                     0                 0                                                        RTL around the model
-unknown outputs after reset (logic_reset)                                              0                 0                                                        RTL, Icarus
-flow violations (flow_violations)                                                      0                 0                                                        routed logic
-worst setup slack, slow and fast, 5% derate                                            at least 0 ns     8.028 ns                                                 routed logic
-worst hold slack, slow and fast, 5% derate                                             at least 0 ns     0.224 ns                                                 routed logic
-=====================================================================================  ================  =======================================================  ===========================================
+=====================================================================================  ================  ===============================================================================================  ===========================================
+Row                                                                                    Limit             Figure                                                                                           Netlist
+=====================================================================================  ================  ===============================================================================================  ===========================================
+output at -15 dBm into 100 kohm, best code and neighbours (vout_m15)                   at least 0.5 V    0.558 V at ff_hot; missed at tt and ss_cold                                                      extracted rectifier and bank
+efficiency at -5 dBm into 10 kohm (pce_m5)                                             at least 15%      14.84% at ff_hot (15.75% tt, 16.90% ss_cold)                                                     extracted rectifier and bank
+output at -20 dBm into 100 kohm (stretch)                                              at least 0.25 V   0.091 V at ff_hot; no code started at tt and ss_cold                                             extracted rectifier and bank
+whole circuit, output once the search holds (function)                                 at least 0.5 V    0.580 V at ff_hot; tt and ss_cold not run (settling)                                             whole circuit, extracted rectifier and bank
+search from one code below the best, code error from the fourth clock (search_clocks)  at most 1 code    0 at ff_hot; tt and ss_cold not run                                                              whole circuit
+storage rail power during the search at tt (search_power)                              at most 5 uW      not run at tt; 12.03 uW at ff_hot                                                                whole circuit
+clocks without done (undecided)                                                        0                 0 at ff_hot; tt and ss_cold not run                                                              whole circuit
+reverse leakage into vout at 1.0 V, RF removed, 85 C                                   at most 200 nA    1.68 nA at ff_hot                                                                                extracted rectifier and bank
+largest device voltage at -5 dBm (device_stress)                                       at most 1.98 V    2.022 V at ff_hot (1.840 V tt, 1.668 V ss_cold)                                                  extracted rectifier and bank
+negative rail at -15 dBm (neg_rail)                                                    at most -1.0 V    -0.287 V at ff_hot, +0.084 V at ss_cold, tt not settled                                          extracted rectifier
+settling after a one-code step (settle_time)                                           at most 400 ns    275 ns at ff_hot; missed at tt; no figure at ss_cold                                             extracted rectifier and bank
+start-up from 0 V to 90% (startup_time)                                                at most 50 us     0.86 us at ff_hot; at ss_cold the rectifier does not start from 0 V at -15 dBm; no figure at tt  extracted rectifier and bank
+comparator offset sigma, untrimmed (cmp_offset)                                        at most 8 mV      4.77 mV at tt, 30 samples                                                                        schematic
+comparator decision time (decide_time)                                                 at most 50 ns     32.9 ns at ss_cold                                                                               schematic
+mean offset with both samplers (kickback_offset)                                       at most 3 mV      1.69 mV at ff_hot                                                                                schematic
+bank range, code 15 less code 0                                                        at least 300 fF   301.2 fF at ff_hot                                                                               extracted bank
+bank mean step                                                                         20 to 25 fF       27.86 fF at ss_cold (23.81 tt, 20.08 ff_hot)                                                     extracted bank
+bank step error                                                                        at most 0.5 LSB   0.336 LSB at ff_hot                                                                              extracted bank
+bank parallel resistance                                                               at least 50 kohm  28.5 kohm at ss_cold (38.0 tt, 47.6 ff_hot)                                                      extracted bank
+model, clocks until the search holds, pad 20% high and low (model_settle)              at most 24        16 at ff_hot (11 tt, 12 ss_cold)                                                                 model
+model, held output over the best (model_ratio)                                         at least 90%      2.04% at tt (100% ss_cold, 99.63% ff_hot)                                                        model
+model against transistors at held codes, pad 0.9 and 1.1 pF (model_agreement)          at most 10%       18.94% at tt, 12.22% ss_cold, 1.63% ff_hot                                                       model against extracted rectifier and bank
+model table against transistors (model_table)                                          at most 10%       23.38% at ss_cold, 18.94% tt, 1.63% ff_hot                                                       model against extracted rectifier and bank
+logic bench failures (logic_bench)                                                     0                 0                                                                                                RTL around the model
+unknown outputs after reset (logic_reset)                                              0                 0                                                                                                RTL, Icarus
+flow violations (flow_violations)                                                      0                 0                                                                                                routed logic
+worst setup slack, slow and fast, 5% derate                                            at least 0 ns     8.028 ns                                                                                         routed logic
+worst hold slack, slow and fast, 5% derate                                             at least 0 ns     0.224 ns                                                                                         routed logic
+=====================================================================================  ================  ===============================================================================================  ===========================================
 
 At tt and ss_cold the harvest benches stop because the neighbourhood of the best code does not
 settle within the benches' rounds, so the whole-circuit search does not run there. The model bench
 holds the searches' figures at every corner.
+
+The rectifier misses vout_m15 at tt. The model bench's settled staircase at tt and pad 1.0 pF
+peaks at about 0.48 V at code 4, with its neighbours lower (plot of output against code below, run
+of 339aad7). settle_time is missed at tt as well, because a code step there settles with a time
+constant of 492.5 ns (the model bench's tau_ns), longer than the row's 400 ns on its own.
+
+At ss_cold the rectifier does not start from 0 V at -15 dBm, and the rail bench's negative rail
+stays above vss there (+0.084 V). Its harvest figures at ss_cold come from a warm start, because
+each harvest staircase begins with vout at the level of 20% efficiency and the rail at -0.2 V. At
+-15 dBm that is a state which a tag waking from 0 V does not reach, so the staircase's 0.0952 V at
+code 2 (not settled) is not a level of the tag. The readings at -5 dBm (pce_m5 16.90%, device
+stress 1.668 V) come from the same warm start, and no start from 0 V has been run at -5 dBm.
 
 Curves
 ------

@@ -164,11 +164,13 @@ The best code lies between 5 and 10 over the three corners, inside 3 to 12. Thes
 are settled from 0 V only. They were not approached from above, and they are not results of
 the harvest bench.
 
-Note that the start-up from 0 V is delayed and does not always happen. The output stays near
-0 V for about 1 us to 3 us at tt and about 8 us to 10 us at ss_cold, then rises within about
-1 us, overshoots and decays slowly to its level. Where the tank is far from resonance for the
+Note that the start-up from 0 V is delayed and does not always happen. In these runs, on the
+schematic rectifier with the replica bias and the bank before the layout, the output stayed near
+0 V for about 1 us to 3 us at tt and about 8 us to 10 us at ss_cold, then rose within about
+1 us, overshot and decayed slowly to its level. Where the tank is far from resonance for the
 code (differential peak near 0.3 V to 0.42 V), the output was still below 2 mV after 7 us
-(a416_6, a416_8, c36_4).
+(a416_6, a416_8, c36_4). The extracted rectifier does not start from 0 V at ss_cold and
+-15 dBm (startup_time in signoff/pending).
 
 Results
 -------
