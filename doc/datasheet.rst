@@ -126,8 +126,8 @@ settle within the benches' rounds, so the whole-circuit search does not run ther
 holds the searches' figures at every corner.
 
 The rectifier misses vout_m15 at tt. The model bench's settled staircase at tt and pad 1.0 pF
-peaks at about 0.48 V at code 4, with its neighbours lower (plot of output against code below, run
-of 339aad7). settle_time is missed at tt as well, because a code step there settles with a time
+peaks at 0.478 V at code 4, with 0.434 V at code 3 and 0.432 V at code 5 (clean-clone run of
+4047afa, which gave the table above again). settle_time is missed at tt as well, because a code step there settles with a time
 constant of 492.5 ns (the model bench's tau_ns), longer than the row's 400 ns on its own.
 
 At ss_cold the rectifier does not start from 0 V at -15 dBm, and the rail bench's negative rail
