@@ -127,15 +127,16 @@ holds the searches' figures at every corner.
 
 The rectifier misses vout_m15 at tt. The model bench's settled staircase at tt and pad 1.0 pF
 peaks at 0.478 V at code 4, with 0.434 V at code 3 and 0.432 V at code 5 (clean-clone run of
-4047afa, which gave the table above again). settle_time is missed at tt as well, because a code step there settles with a time
-constant of 492.5 ns (the model bench's tau_ns), longer than the row's 400 ns on its own.
+4047afa, which gave the table above again). settle_time is missed at tt as well, because a code
+step there settles with a time constant of 492.5 ns (the model bench's tau_ns), longer than the
+row's 400 ns on its own.
 
-At ss_cold the rectifier does not start from 0 V at -15 dBm, and the rail bench's negative rail
-stays above vss there (+0.084 V). Its harvest figures at ss_cold come from a warm start, because
-each harvest staircase begins with vout at the level of 20% efficiency and the rail at -0.2 V. At
--15 dBm that is a state which a tag waking from 0 V does not reach, so the staircase's 0.0952 V at
-code 2 (not settled) is not a level of the tag. The readings at -5 dBm (pce_m5 16.90%, device
-stress 1.668 V) come from the same warm start, and no start from 0 V has been run at -5 dBm.
+At ss_cold the rectifier does not start from 0 V at -15 dBm. Its harvest figures at ss_cold come
+from a warm start, because each harvest staircase begins with vout at the level of 20% efficiency
+and the rail at -0.2 V. At -15 dBm that is a state which a tag waking from 0 V does not reach,
+so the staircase's 0.0952 V at code 2 (not settled) is not a level of the tag. The readings at
+-5 dBm (pce_m5 16.90%, device stress 1.668 V) come from the same warm start, and no start from
+0 V has been run at -5 dBm.
 
 Curves
 ------
