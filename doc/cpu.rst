@@ -158,7 +158,9 @@ together. The recorded ngspice processor time is 297.7 minutes in the spec check
 339aad7, which changed only the pending list and documents, took 85.6 minutes (5134 s). The
 clean-clone run of 4047afa on 2026-12-26, after a change of bench code that left every deck as it
 was, gave the same table in 92.9 minutes: the spec check 68.7 minutes (4119 s), as long as the
-search at ff_hot (46.5 processor minutes), and the faults 22.6 minutes (1355 s).
+search at ff_hot (46.5 processor minutes), and the faults 22.6 minutes (1355 s). The run of
+61b4e7d, which changed only documents, took 98.0 minutes (5882 s): the spec check 74.0 minutes
+(4440 s), the search at ff_hot 49.1 processor minutes, and the faults 22.4 minutes (1346 s).
 
 The model bench's cost is the settling of its 48 staircase levels (doc/model.rst), of which 30
 to 88 ngspice runs go to levels that still move after their 800 ns step. The search at ff_hot

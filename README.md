@@ -20,7 +20,7 @@ The rectifier and cap_bank are drawn in Magic (layout/) and every bench simulate
 
 ## Results
 
-The table is signoff's table of the clean-clone run of `.ci/run` on 2026-12-25 (commit 263d223), with an empty HOME and nothing else on the machine. The whole run took 85.3 minutes (5116 s): the spec check of signoff/coorec.toml 58.8 minutes, whose long pole is the whole-circuit search at ff_hot (58.7 minutes), then its faults 24.9 minutes, and signoff/rectifier.toml and signoff/cap_bank.toml under a minute each. It gave SIGNOFF PASS for rectifier and cap_bank (DRC, LVS, extraction, their own rows and the fault layout_via). For coorec every failing row stood in signoff/pending, but the run ended with SIGNOFF FAIL (exit 2), because the fault bank_bits_reversed was not listed: model_ratio fails at tt without it, so signoff counts no catch. With the fault listed in signoff/pending as a miss, the clean-clone run of commit 339aad7 on the same day gave the same table, SIGNOFF OPEN for coorec and SIGNOFF PASS for rectifier and cap_bank, and exit 0 after 85.6 minutes (5134 s). The clean-clone run of commit 4047afa on 2026-12-26, which holds a later change of bench code (no deck changed) and the present documents, gave the same table, SIGNOFF OPEN for coorec, SIGNOFF PASS for rectifier and cap_bank and exit 0 after 92.9 minutes (the spec check 68.7 minutes, set by the search at ff_hot, and the faults 22.6 minutes). The rectifier and the cap bank are simulated from their extracted netlists with route resistance and pocket junctions (doc/extraction.rst); signoff writes "met" and "missed" for a row whose benches use only drawn blocks, and "on the schematic" where the sample-and-hold, the comparator or the logic take part, which stay schematic (the logic's netlist comes from its routed layout). The model rows are the real-number model's, on tables from the extracted rectifier and bank (doc/model.rst). Every figure is at a 50 ps maximum step (the rail at 25 ps); the step's error is measured on the schematic only (time_step in signoff/pending). signoff marks a row "not measured" when any corner gave no figure: at tt the harvest and search settling of code 6 stopped after ten rounds (0.3022 and 0.3066 V), which takes the tt rows of both benches with it. The table of figures at each corner below says which of those rows are missed.
+The table is signoff's table of the clean-clone run of `.ci/run` on 2026-12-25 (commit 263d223), with an empty HOME and nothing else on the machine. The whole run took 85.3 minutes (5116 s): the spec check of signoff/coorec.toml 58.8 minutes, whose long pole is the whole-circuit search at ff_hot (58.7 minutes), then its faults 24.9 minutes, and signoff/rectifier.toml and signoff/cap_bank.toml under a minute each. It gave SIGNOFF PASS for rectifier and cap_bank (DRC, LVS, extraction, their own rows and the fault layout_via). For coorec every failing row stood in signoff/pending, but the run ended with SIGNOFF FAIL (exit 2), because the fault bank_bits_reversed was not listed: model_ratio fails at tt without it, so signoff counts no catch. With the fault listed in signoff/pending as a miss, the clean-clone run of commit 339aad7 on the same day gave the same table, SIGNOFF OPEN for coorec and SIGNOFF PASS for rectifier and cap_bank, and exit 0 after 85.6 minutes (5134 s). The clean-clone runs of commits 4047afa and 61b4e7d on 2026-12-26, which hold a later change of bench code (no deck changed) and the present documents, each gave the same table, SIGNOFF OPEN for coorec, SIGNOFF PASS for rectifier and cap_bank and exit 0, after 92.9 and 98.0 minutes (the spec check 68.7 and 74.0 minutes, set by the search at ff_hot, and the faults 22.6 and 22.4 minutes). The rectifier and the cap bank are simulated from their extracted netlists with route resistance and pocket junctions (doc/extraction.rst); signoff writes "met" and "missed" for a row whose benches use only drawn blocks, and "on the schematic" where the sample-and-hold, the comparator or the logic take part, which stay schematic (the logic's netlist comes from its routed layout). The model rows are the real-number model's, on tables from the extracted rectifier and bank (doc/model.rst). Every figure is at a 50 ps maximum step (the rail at 25 ps); the step's error is measured on the schematic only (time_step in signoff/pending). signoff marks a row "not measured" when any corner gave no figure: at tt the harvest and search settling of code 6 stopped after ten rounds (0.3022 and 0.3066 V), which takes the tt rows of both benches with it. The table of figures at each corner below says which of those rows are missed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
